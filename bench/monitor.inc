@@ -1,0 +1,9 @@
+* Baftrip netlists for the benches
+.include ../netlist/bor_bias.sp
+.include ../netlist/bor_clockgen.sp
+.include ../netlist/bor_divider.sp
+.include ../netlist/bor_preamp.sp
+.include ../netlist/bor_latch.sp
+.include ../build/bor_deglitch.sp
+.include ../netlist/bor_core.sp
+.include ../netlist/bor_top.sp

@@ -1,0 +1,44 @@
+Baftrip falling trip point on a 1 mV/us rail ramp
+.include monitor.inc
+.param vdd=1.2 vref=0.5
+
+* Rail from 1.105 V down through the trip point
+vsupply supply 0 pwl(0 1.105 5u 1.105 55u 1.055)
+rsupply supply vdd 1
+* Rail decoupling of the core rail, 10 ns with the source resistance
+cdecap vdd 0 10n
+
+* Reference and clock through their source impedance
+vrefsource refsource 0 {vref}
+rref refsource vref 10k
+vclock clocksource 0 pulse(1.2 0 500n 1n 1n 499n 1u)
+rclock clocksource clk 1k
+
+xcore vdd 0 vref clk dec bias_ok ph1 bor_core
+xdecload dec 0 cparasitic c=50f
+
+.control
+set wr_singlescale
+set wr_vecnames
+save vdd dec bias_ok ph1 xcore.ph1e xcore.strobe
+
+* Stop at the first low decision once the ramp runs
+stop when v(dec) < 0.3 when time > 6e-6
+tran 2n 56u
+let tlast = time[length(time)-1]
+if tlast < 55.9e-6
+  let tnext = tlast + 0.3e-6
+  delete all
+  stop when time > $&tnext
+  resume
+end
+
+let vdd = v(vdd)
+let dec = v(dec)
+let ph1 = v(ph1)
+let ph1e = v(xcore.ph1e)
+let strobe = v(xcore.strobe)
+let bias_ok = v(bias_ok)
+wrdata trip.dat vdd dec ph1 ph1e strobe bias_ok
+.endc
+.end
