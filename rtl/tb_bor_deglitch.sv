@@ -16,7 +16,7 @@ module tb_bor_deglitch;
 
   int failures = 0;
   int checks = 0;
-  int seed = 20240611;
+  int stimulus_seed = 1;
 
   bor_deglitch dut (
     .clk(clk), .rst_n(rst_n), .dec(dec), .bias_ok(bias_ok), .bor(bor)
@@ -170,15 +170,15 @@ module tb_bor_deglitch;
   task automatic random_runs();
     int low_percent;
     for (int run = 0; run < RandomRuns; run++) begin
-      if (run % 2000 == 0) low_percent = 5 + ($unsigned($random(seed)) % 60);
+      if (run % 2000 == 0) low_percent = 5 + ($unsigned($random(stimulus_seed)) % 60);
       @(negedge clk);
       compare("random");
-      dec = ($unsigned($random(seed)) % 100) >= low_percent;
-      bias_ok = ($unsigned($random(seed)) % 100) >= low_percent / 4;
-      if ($unsigned($random(seed)) % 1000 == 0) begin
-        #(1ns + ($unsigned($random(seed)) % 300) * 1ns);
+      dec = ($unsigned($random(stimulus_seed)) % 100) >= low_percent;
+      bias_ok = ($unsigned($random(stimulus_seed)) % 100) >= low_percent / 4;
+      if ($unsigned($random(stimulus_seed)) % 1000 == 0) begin
+        #(1ns + ($unsigned($random(stimulus_seed)) % 300) * 1ns);
         rst_n = 1'b0;
-        #(1ns + ($unsigned($random(seed)) % 100) * 1ns);
+        #(1ns + ($unsigned($random(stimulus_seed)) % 100) * 1ns);
         rst_n = 1'b1;
       end
     end
