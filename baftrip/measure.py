@@ -67,10 +67,13 @@ def read_waves(path, names, min_rows=20):
     table = np.array(rows)
     if not np.all(np.isfinite(table)):
         raise WaveformError(f"{path} holds values that are not finite")
-    time = table[:, 0]
-    if np.any(np.diff(time) <= 0):
+    steps = np.diff(table[:, 0])
+    if np.any(steps < 0):
         raise WaveformError(f"{path} has time points out of order")
-    return Waves(time, {name: table[:, header.index(name)] for name in header[1:]})
+
+    # A run that stops and resumes writes its last point twice.
+    table = table[np.concatenate(([True], steps > 0))]
+    return Waves(table[:, 0], {name: table[:, header.index(name)] for name in header[1:]})
 
 
 def crossings(waves, name, rising=True, after=0.0):

@@ -3,7 +3,7 @@ Baftrip assertion delay on a 15 mV/us rail fall
 .param vdd=1.2 vref=0.5
 
 * Rail held until BOR is released, then falling at 15 mV/us
-vsupply supply 0 pwl(0 1.2 12.5u 1.2 32.5u 0.9)
+vsupply supply 0 pwl(0 1.2 11u 1.2 31u 0.9)
 rsupply supply vdd 1
 * Rail decoupling of the core rail, 10 ns with the source resistance
 cdecap vdd 0 10n
@@ -26,10 +26,10 @@ set wr_singlescale
 set wr_vecnames
 save vdd bor dec xdut.ph1 xdut.xcore.ph1e xdut.xcore.strobe xdut.bias_ok
 
-stop when v(bor) > 0.45 when time > 12.6e-6
-tran 2n 33u
+stop when v(bor) > 0.45 when time > 11.1e-6
+tran 2n 32u
 let tlast = time[length(time)-1]
-if tlast < 32.9e-6
+if tlast < 31.9e-6
   let tnext = tlast + 0.1e-6
   delete all
   stop when time > $&tnext

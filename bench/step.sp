@@ -5,7 +5,7 @@ Baftrip assertion after a rail step from 1.20 V to 0.90 V
 * Rail held until BOR is released, then stepped as CLK rises
 * A decision weighs the rail both when PH1E falls and when STROBE rises, so a step that starts
 * with a strobe is the last to be seen: two full clocks pass before its second low decision.
-vsupply supply 0 pwl(0 1.2 13u 1.2 13.1u 0.9)
+vsupply supply 0 pwl(0 1.2 11u 1.2 11.1u 0.9)
 rsupply supply vdd 1
 * Rail decoupling of the core rail, 10 ns with the source resistance
 cdecap vdd 0 10n
@@ -28,10 +28,10 @@ set wr_singlescale
 set wr_vecnames
 save vdd bor
 
-stop when v(bor) > 0.45 when time > 13.1e-6
-tran 2n 19u
+stop when v(bor) > 0.45 when time > 11.1e-6
+tran 2n 17u
 let tlast = time[length(time)-1]
-if tlast < 18.9e-6
+if tlast < 16.9e-6
   let tnext = tlast + 0.1e-6
   delete all
   stop when time > $&tnext

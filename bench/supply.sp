@@ -24,7 +24,7 @@ xdecload dec 0 cparasitic c=50f
 set wr_singlescale
 set wr_vecnames
 save vdd bor vsupply#branch
-tran 2n 32.2u
+tran 2n 31.2u
 let vdd = v(vdd)
 let bor = v(bor)
 let isupply = i(vsupply)

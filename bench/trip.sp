@@ -3,7 +3,9 @@ Baftrip falling trip point on a 1 mV/us rail ramp
 .param vdd=1.2 vref=0.5
 
 * Rail from 1.105 V down through the trip point
-vsupply supply 0 pwl(0 1.105 5u 1.105 55u 1.055)
+* It holds for five decisions, falls at 5 mV/us to 1.095 V and then at 1 mV/us, which is the
+* slope that every trip seen so far (1.076 V to 1.083 V) is measured on.
+vsupply supply 0 pwl(0 1.105 5u 1.105 7u 1.095 47u 1.055)
 rsupply supply vdd 1
 * Rail decoupling of the core rail, 10 ns with the source resistance
 cdecap vdd 0 10n
@@ -24,9 +26,9 @@ save vdd dec bias_ok ph1 xcore.ph1e xcore.strobe
 
 * Stop at the first low decision once the ramp runs
 stop when v(dec) < 0.3 when time > 6e-6
-tran 2n 56u
+tran 2n 48u
 let tlast = time[length(time)-1]
-if tlast < 55.9e-6
+if tlast < 47.9e-6
   let tnext = tlast + 0.3e-6
   delete all
   stop when time > $&tnext

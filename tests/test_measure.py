@@ -187,3 +187,9 @@ def test_events_in_order(tmp_path):
     assert [word for _, _, word in found] == ["releases", "asserts", "releases"]
     assert [round(when * 1e6) for when, _, _ in found] == [11, 22, 40]
     assert found[1][1] == pytest.approx(0.9)
+
+
+def test_a_resumed_run_keeps_one_copy_of_its_last_point():
+    waves = measure.read_waves(CASES / "resumed.dat", ["vdd", "bor"], min_rows=3)
+    assert list(waves.time) == [0, 1e-9, 2e-9, 3e-9]
+    assert list(waves["bor"]) == [1.2, 1.2, 0.0, 0.0]

@@ -9,15 +9,16 @@ latch decides, and a deglitch counter turns the decisions into BOR. The monitor 
 rail it watches and draws no static divider current.
 
 ```
-          VREF ─┐                    NBIAS                         PH1
-                │                 ┌─────────┐                       │
-  VDD ──┬──► bor_divider ──XP/XN──► bor_preamp ──OUTN/OUTP──► bor_latch ──DEC──► bor_deglitch ──► BOR
-        │   (25 + 54 units       │  (IOS in PH1E) │            (StrongARM   │      (2 low: assert,
-        │    a side)             │                │             + SR)       │       8 high: release)
-        │        ▲               ▲                ▲               ▲         │          ▲
-        │   PH1, PH2        bor_bias          PH1E          STROBE          │       RST_N
-        │        └──────────── bor_clockgen ◄── CLK (1 MHz) ───┘            └──► DEC (test)
-        └──► bor_bias ──► BIAS_OK ─────────────────────────────────────────────────►┘
+                    VREF (0.500 V through 10 kohm)
+                      |
+ VDD ----------> bor_divider --XP,XN--> bor_preamp --OUTN,OUTP--> bor_latch --DEC--> bor_deglitch --> BOR
+                  ^      ^               ^      ^                   ^         |       ^    ^    ^
+                  |      |               |      |                   |         +-> DEC |    |    |
+                 PH1    PH2            PH1E   NBIAS               STROBE              PH1 BIAS_OK RST_N
+                  |      |               |      |                   |                  |    |
+ CLK (1 MHz) --> bor_clockgen -----------+------|-------------------+------------------+    |
+                                                |                                           |
+                                             bor_bias --------------------------------------+
 ```
 
 The trip point is where the step on the top plates changes sign,

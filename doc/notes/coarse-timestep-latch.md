@@ -1,8 +1,9 @@
 # Wrong latch decisions at a coarse time step
 
 With a 20 ns largest time step the StrongARM latch decided against a 100 mV input in about one
-clock in six. At 2 ns every decision was right and matched a 0.2 ns run. ngspice's truncation
-check uses a charge tolerance of 1e-14 C, more than the charge on the latch's few-femtofarad nodes,
-so it never shrinks the step during regeneration.
+clock in six, and with mismatch a 10 ns step still got some decisions wrong. The latch regenerates
+within 1 to 4 ns, and ngspice stepped across it without noticing. Lowering the charge tolerance
+(chgtol 1e-16) did not help at 10 or 20 ns.
 
-Every transient bench runs with a 2 ns largest step (`tran 2n ...`).
+Every transient bench runs with a 2 ns largest step (`tran 2n ...`). At 2 ns, and at 5 ns with
+reltol 1e-4, every decision on the failing decks was right and matched a 0.2 ns run.
