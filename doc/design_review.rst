@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it and worked from the
-specification and the plan alone. Each row below is a case they could show failing, the fix
-that went into the plan, and the run that now covers it. Rows 1 to 7 come from the first review,
-row 8 from a second reading of the plan against the specification.
+The plan was reviewed before any design work, from the specification and the plan alone. Each
+row below is a case shown to fail, the fix that went into the plan or the design, and the run
+that now covers it. Rows 1 to 7 come from the first review, row 8 from a second reading of the
+plan against the specification.
 
 .. list-table::
    :header-rows: 1
@@ -37,12 +37,17 @@ row 8 from a second reading of the plan against the specification.
      - high
      - The trip ramp spans 1.105 V to 1.055 V and every run stops at its event (first low
        decision, BOR edge). Costs are measured and the budget rechecked in the README.
-     - The CI run's wall time and the CPU seconds per clock in the README.
+     - Measured in CI: 3.6 CPU s a clock for the core and 8.3 for the whole circuit, 317 CPU
+       minutes and 47 minutes on 8 cores. The budget does not close yet and stands in
+       ``signoff/pending``.
    * - 4
      - A BIAS_OK threshold at half the bias current sits 7% under the slow-cold current, so with
        mismatch some step samples never release BOR.
      - medium
-     - BIAS_OK trips near 0.1 uA, far above zero and far below the slow-cold current.
+     - BIAS_OK trips at a fixed share, about 0.18, of the running bias current (0.05 uA at
+       ss_cold, 0.09 uA at tt, 0.18 uA at ff_hot), far above zero and far below the running
+       current at every corner, because its detector resistor is the same rhigh as the bias
+       resistor.
      - ``step_assert`` (40 samples, slow and cold), ``bias_startup`` and the ramp and function rows.
    * - 5
      - Benches measured from the first clock, so a decision made before offset storage was valid,

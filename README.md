@@ -28,7 +28,39 @@ reaches the rail divided by (A+1) and by the rail gain of the divider (about 0.5
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the CI run of commit 7ef042e in a fresh clone on this machine
+(`bash .ci/run`, 2026-12-22, 8 cores), which ended SIGNOFF OPEN. Every transistor figure is
+from the schematic netlists (with estimated wire loads), because no block is drawn yet. Mismatch
+rows use 40 fixed-seed samples at each listed corner.
+
+| Row | Limit | Figure | Worst corner | Source | Status |
+| --- | --- | --- | --- | --- | --- |
+| trip_spread, falling trip at 3 sigma | 1.060 to 1.100 V | 1.0734 to 1.0850 V | ff_hot | schematic, 3 x 40 samples | met |
+| trip_spread_stretch | 1.070 to 1.090 V | 1.0734 to 1.0850 V | ff_hot | schematic, 3 x 40 samples | met (stretch) |
+| step_assert, 1.20 V to 0.90 V | at most 3 clocks | 2.196 clocks | ss_cold | schematic, 40 samples | met |
+| ramp_release, 10 us and 100 us ramps | at least 1.05 V | 1.101 V | ff_hot, 100 us | schematic | met |
+| fall_delay at 15 mV/us | at most 4 us | 1.93 us | ss_cold | schematic | met |
+| supply_current | at most 10 uA | 7.06 uA | tt | schematic | met |
+| function_tt | 0 wrong states | 0 | tt | schematic | met |
+| function | 0 wrong states | 0 | every corner | schematic | met |
+| autozero_phase_margin | at least 60 deg | 103.4 deg | tt | schematic | met |
+| bias_startup | at most 5 us | 0.48 us | ss_cold | schematic | met |
+| noise, estimate from .noise | at most 1 mV | 0.73 mV | ff_hot | schematic | met (stretch) |
+| logic_bench | 0 mismatches | 0 | RTL and gates | Icarus | met |
+| logic_reset | 0 unknowns | 0 | RTL and gates | Icarus | met |
+| model_ramp_release | at least 1.05 V | none | | model not built | pending |
+| model_agreement | within 3 mV | none | | model not built | pending |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | none | | flow not run | pending |
+
+The trip point sits at 1.0799 V (tt), 1.0798 V (ss_cold) and 1.0789 V (ff_hot) on average, with a
+sigma of 1.5 to 1.8 mV. The figure is quantised to 1 mV by the 1 mV/us ramp and the 1 MHz clock.
+The binding trip and fall rows must hold on the extracted layout, so they stay on the pending
+list until the divider, preamplifier and latch are drawn. Both planted faults (a tail ten times
+too wide, and a counter that releases after seven high decisions) fail their rows.
+
+`signoff/pending` lists every open item: the model, the counter's OpenROAD flow, the layout of
+the three drawn blocks with their configurations, the two faults that wait for the model and
+the layout, the corner crossings and the simulation time.
 
 ## Building and testing
 
@@ -59,4 +91,25 @@ Debian package beyond the machine image.
 | `tests/` | pytest tests, test inputs (`cases/`) and the planted faults (`faults/`) |
 | `doc/` | The design review and notes on each design failure met |
 
-SIMULATION_COST
+## Simulation cost
+
+The same CI run took 47 minutes of wall time on 8 cores, of which the sign-off's benches took
+42 and the planted faults 5. That is over the 30-minute aim, and on a 2-core machine the run
+would take about three hours. The benches used 317 CPU minutes in all.
+
+| Bench | Runs | CPU minutes | CPU seconds a simulated clock |
+| --- | --- | --- | --- |
+| trip (core alone) | 120 | 168 | 3.6 on average, 5.1 at tt |
+| step (whole circuit) | 40 | 77 | 8.7 |
+| ramp | 6 | 34 | 7.7 |
+| function | 3 | 25 | 8.3 at tt |
+| fall, supply, stability, startup, noise | 13 | 13 | 7.8 to 8.4 |
+
+The plan assumed 0.8 s a clock for the core and 4 s for the whole circuit. The measured cost is
+four and two times higher, mostly because every run needs reltol 1e-4, a charge tolerance of
+1e-16 C and a 2 ns largest step to give right decisions and counts (see
+`doc/notes/simulation-settings.md`). The benches were shortened within their rows: the trip
+ramp falls at 5 mV/us from 1.105 V to 1.095 V before the 1 mV/us part, every run stops at its
+event, and the whole-circuit benches act at 11 us, after BOR is released at 9.2 us. The budget
+still does not close, and this stands on the pending list. The figures are wall times of each
+ngspice run, one thread each, with eight running at once.
