@@ -5,15 +5,28 @@ SIGNOFF ?= signoff
 export TMPDIR ?= /tmp
 
 CONFIG = signoff/baftrip.toml
+BLOCKS = signoff/divider.toml signoff/preamp.toml signoff/latch.toml
 RTL = rtl/bor_deglitch.sv
+GDS = build/layout/bor_divider.gds build/layout/bor_preamp.gds build/layout/bor_latch.gds
+export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all sim rtl test pytest signoff clean
+.PHONY: all layout sim rtl test pytest signoff clean trip-compare step-phase crossings
 
-all: build/bor_deglitch.sp
+all: build/bor_deglitch.sp build/bor_deglitch_released.ic layout
+
+# Divider, preamplifier and latch drawn from the kit's PCells
+layout: $(GDS)
+
+$(GDS) &: layout/bor_layout.py
+	mkdir -p build/layout
+	klayout -zz -r layout/bor_layout.py
 
 build/bor_deglitch.sp: $(RTL) scripts/synth_deglitch.tcl
 	mkdir -p build
 	yosys -q -c scripts/synth_deglitch.tcl -l build/synth.log > /dev/null
+
+build/bor_deglitch_released.ic: build/bor_deglitch.sp baftrip/released.py
+	$(PYTHON) -m baftrip.released $< $@
 
 # Whole circuit at typical through a rail dip
 sim: all
@@ -26,12 +39,35 @@ rtl: all
 pytest: all
 	$(PYTHON) -m pytest -q tests
 
+# Each run's user and system time is its CPU cost, which CI prints
 signoff: all
-	$(SIGNOFF) run $(CONFIG)
+	@status=0; for config in $(BLOCKS) $(CONFIG); do \
+	  /usr/bin/time -v $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
 
 test: pytest signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# Sweeps outside CI, recorded in doc/
+SWEEPS = sweeps/sweeps.toml
+CROSSINGS = ss_m40_typ ss_85_typ ff_85_low ff_m40_low tt_wcs tt_bcs ss_bcs ff_wcs
+STEP_PHASES = 1.45u,1.5u,1.6u,1.7u,1.8u,1.85u,1.88u,1.9u,1.905u,1.91u,1.915u,1.92u,1.94u,1.96u,1.98u,2u,2.02u,2.05u,2.1u,2.2u,2.3u,2.4u
+
+# Trip by bisection against the 1 mV/us ramp, three samples at each corner
+trip-compare: all
+	$(SIGNOFF) sim $(SWEEPS) trip trip_ramp --corner tt,ss_cold,ff_hot --samples 3 --out build/sweeps/trip-compare
+
+# Step start over one clock around the strobe at 2 us, slow and cold, no mismatch
+step-phase: all
+	$(SIGNOFF) sim $(SWEEPS) step --corner ss_cold --samples 0 --at tstep=$(STEP_PHASES) --out build/sweeps/step-phase
+
+# Each block's shortest bench at the corner crossings
+crossings: all
+	@status=0; for corner in $(CROSSINGS); do \
+	  $(SIGNOFF) sim $(SWEEPS) startup stability divider latch trip step --corner $$corner --samples 0 \
+	    --out build/sweeps/crossings/$$corner || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build

@@ -93,14 +93,17 @@ def crossings(waves, name, rising=True, after=0.0):
 
 
 def first_valid(waves):
-    """The earliest PH1 edge whose decision counts: the third after BIAS_OK rises.
+    """The earliest PH1 edge whose decision counts.
 
-    The first PH1 after BIAS_OK may be cut short, the second is the first full offset storage,
-    and the decision made from it is sampled on the third.
+    A bench whose operating point is found in PH1 with BIAS_OK already high starts from a
+    settled offset storage, so its first PH1 edge reads a valid decision. Otherwise the first PH1
+    after BIAS_OK may be cut short, the second is the first full offset storage, and the decision
+    made from it is sampled on the third.
     """
-    bias_up = crossings(waves, "bias_ok", rising=True)
     if waves["bias_ok"][0] > 0.5 * waves["vdd"][0]:
-        bias_up = [waves.time[0]] + bias_up
+        edges = crossings(waves, "ph1", rising=True)
+        return edges[0] if edges else None
+    bias_up = crossings(waves, "bias_ok", rising=True)
     if not bias_up:
         return None
     edges = crossings(waves, "ph1", rising=True, after=bias_up[0])
@@ -142,110 +145,163 @@ def falling_trip(found, highs_needed=5):
     return None
 
 
-def release_time(waves, hold_until):
-    """When BOR is first released, if that happens before hold_until."""
-    edges = crossings(waves, "bor", rising=False)
-    return edges[0] if edges and edges[0] <= hold_until else None
+def bisection_trip(found, resolution=1.2e-3):
+    """Middle of the bracket between the highest low decision and the lowest high one."""
+    highs = [decision.rail for decision in found if decision.good]
+    lows = [decision.rail for decision in found if not decision.good]
+    if not highs or not lows:
+        return None, "the decisions never changed"
+    if min(highs) <= max(lows):
+        return None, "a high decision lies at or below a low one"
+    if min(highs) - max(lows) > resolution:
+        return None, f"the bracket is wider than {resolution * 1e3:g} mV"
+    return 0.5 * (min(highs) + max(lows)), ""
 
 
 def trip_figures(waves):
-    found = decisions(waves)
-    trip = falling_trip(found)
+    trip, why = bisection_trip(decisions(waves))
+    if trip is None:
+        return {}, why
+    return {"falling_v": trip}, ""
+
+
+def trip_ramp_figures(waves):
+    trip = falling_trip(decisions(waves))
     if trip is None:
         return {}, "no low decision after five valid high ones"
     return {"falling_v": trip}, ""
 
 
-def step_figures(waves, step_time, hold_until):
-    released = release_time(waves, hold_until)
-    if released is None:
-        return {}, "BOR was not released before the step"
-    asserted = crossings(waves, "bor", rising=True, after=step_time)
+def released_until(waves, when):
+    """True when BOR stays low from the start of the run until when."""
+    early = waves.time <= when
+    return not np.any(waves["bor"][early] > 0.5 * waves["vdd"][early])
+
+
+def step_figures(waves, events):
+    step = events["step_start"]
+    if not released_until(waves, step):
+        return {}, "BOR was not released from the start until the step"
+    before = [decision for decision in decisions(waves) if decision.time < step]
+    if not before or not all(decision.good for decision in before):
+        return {}, "no valid high decision was made before the step"
+    asserted = crossings(waves, "bor", rising=True, after=step)
     if not asserted:
         return {}, "BOR never asserted after the step"
-    return {"assert_clocks": (asserted[0] - step_time) / CLOCK_PERIOD,
-            "release_us": released * 1e6}, ""
+    return {"assert_clocks": (asserted[0] - step) / CLOCK_PERIOD}, ""
 
 
-def ramp_figures(waves, ramp_start):
+def ramp_figures(waves, events):
+    start = events["ramp_start"]
     if waves["bor"][0] < 0.5 * waves["vdd"][0]:
         return {}, "BOR did not start asserted"
-    edges = crossings(waves, "bor", rising=False, after=ramp_start)
     early = crossings(waves, "bor", rising=False)
-    if early and early[0] < ramp_start:
+    if early and early[0] < start:
         return {}, "BOR was released before the ramp began"
+    edges = crossings(waves, "bor", rising=False, after=start)
     if not edges:
         return {}, "BOR was never released"
-    return {"release_v": waves.at("vdd", edges[0]), "release_us": (edges[0] - ramp_start) * 1e6}, ""
+    return {"release_v": waves.at("vdd", edges[0]), "release_us": (edges[0] - start) * 1e6}, ""
 
 
-def fall_figures(waves, fall_start, hold_until):
-    if release_time(waves, hold_until) is None:
-        return {}, "BOR was not released before the fall"
-    trip = falling_trip([one for one in decisions(waves) if one.time > fall_start - 5 * CLOCK_PERIOD])
+def fall_figures(waves, events):
+    """Delay from the rail crossing the run's own static trip point until BOR asserts.
+
+    The static trip comes from the bisection that the run makes before the fall, so a slow
+    decision path cannot hide behind a trip point that it set itself.
+    """
+    start = events["fall_start"]
+    trip, why = bisection_trip([one for one in decisions(waves) if one.time < events["bisection_end"]])
     if trip is None:
-        return {}, "no trip found on the fall"
+        return {}, f"no static trip point, because {why}"
+    released = crossings(waves, "bor", rising=False)
+    if not released or released[-1] > start or waves.at("bor", start) > 0.5 * waves.at("vdd", start):
+        return {}, "BOR was not released before the fall"
     rail = waves["vdd"]
-    below = np.nonzero((waves.time > fall_start) & (rail < trip))[0]
+    below = np.nonzero((waves.time > start) & (rail < trip))[0]
     if not below.size:
         return {}, "the rail never fell through the trip point"
     index = below[0]
     share = (rail[index - 1] - trip) / (rail[index - 1] - rail[index])
     crossed = waves.time[index - 1] + share * (waves.time[index] - waves.time[index - 1])
-    asserted = crossings(waves, "bor", rising=True, after=fall_start)
+    asserted = crossings(waves, "bor", rising=True, after=start)
     if not asserted:
         return {}, "BOR never asserted on the fall"
     return {"assert_delay_us": (asserted[0] - crossed) * 1e6, "trip_v": trip}, ""
 
 
-def supply_figures(waves, start, clocks=20):
+def supply_figures(waves, events, clocks=20):
+    start = events["average_start"]
     stop = start + clocks * CLOCK_PERIOD
     if waves.time[-1] < stop:
         return {}, "the run ends before the averaging window does"
+    if not released_until(waves, stop):
+        return {}, "BOR was not released from the start until the end of the window"
     window = (waves.time >= start) & (waves.time <= stop)
-    if np.any(waves["bor"][window] > 0.5 * waves["vdd"][window]):
-        return {}, "BOR was asserted in the averaging window"
     current = np.trapezoid(waves["isupply"][window], waves.time[window]) / (waves.time[window][-1] - waves.time[window][0])
     return {"current_ua": abs(current) * 1e6}, ""
 
 
-def function_figures(waves, windows):
-    """Count clock edges at which BOR is wrong inside windows of (start, stop, expected)."""
+def function_figures(waves, events):
+    """Clock edges at which BOR is wrong inside the deck's windows, plus a glitch that is not
+    seen exactly once.
+
+    The glitch spans one sampling instant, so it must give exactly one low decision, and one low
+    decision alone must leave BOR released.
+    """
     edges = crossings(waves, "ph1", rising=True)
     errors = 0
     checked = 0
-    for start, stop, expected in windows:
+    for start, stop, expected in events["window"]:
         for edge in edges:
             if start <= edge <= stop:
                 checked += 1
                 asserted = waves.at("bor", edge) > 0.5 * waves.at("vdd", edge)
-                errors += asserted != expected
+                errors += asserted != bool(expected)
     if not checked:
         return {}, "no clock edge fell inside the checked windows"
-    return {"errors": errors, "checked_edges": checked}, ""
+    glitch_start, glitch_stop = events["glitch"][0]
+    lows = [one for one in decisions(waves) if glitch_start <= one.time <= glitch_stop and not one.good]
+    errors += len(lows) != 1
+    return {"errors": errors, "checked_edges": checked, "glitch_lows": len(lows)}, ""
 
 
-def parse_windows(text):
-    """'0:15u:1,20u:40u:0' into [(0, 15e-6, True), (20e-6, 40e-6, False)]."""
-    scale = {"u": 1e-6, "n": 1e-9, "m": 1e-3}
-    windows = []
-    for part in text.split(","):
-        start, stop, expected = part.split(":")
-        windows.append((_seconds(start, scale), _seconds(stop, scale), expected == "1"))
-    return windows
+def read_events(path, needed):
+    """Event times that a deck prints into its log as 'event NAME VALUE ...'.
+
+    A name with one value gives a number, a name printed with several values gives a list of
+    tuples, one for each line.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path} is missing")
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.split()
+        if len(words) < 3 or words[0] != "event":
+            continue
+        try:
+            values = tuple(float(word) for word in words[2:])
+        except ValueError:
+            raise WaveformError(f"{path} has an event line that is not numeric: {line.strip()}") from None
+        found.setdefault(words[1], []).append(values)
+    missing = [name for name in needed if name not in found]
+    if missing:
+        raise WaveformError(f"{path} lacks the events {', '.join(missing)}")
+    return {name: values[0][0] if len(values) == 1 and len(values[0]) == 1 else values
+            for name, values in found.items()}
 
 
-def _seconds(word, scale):
-    return float(word[:-1]) * scale[word[-1]] if word[-1] in scale else float(word)
-
+DECISION_SIGNALS = ["vdd", "dec", "ph1", "ph1e", "strobe", "bias_ok"]
 
 BENCHES = {
-    "trip": (["vdd", "dec", "ph1", "ph1e", "strobe", "bias_ok"], lambda waves, args: trip_figures(waves)),
-    "step": (["vdd", "bor"], lambda waves, args: step_figures(waves, args.at, args.hold)),
-    "ramp": (["vdd", "bor"], lambda waves, args: ramp_figures(waves, args.at)),
-    "fall": (["vdd", "bor", "dec", "ph1", "ph1e", "strobe", "bias_ok"], lambda waves, args: fall_figures(waves, args.at, args.hold)),
-    "supply": (["vdd", "bor", "isupply"], lambda waves, args: supply_figures(waves, args.at)),
-    "function": (["vdd", "bor", "ph1"], lambda waves, args: function_figures(waves, parse_windows(args.windows))),
+    "trip": (DECISION_SIGNALS, [], lambda waves, events: trip_figures(waves)),
+    "trip_ramp": (DECISION_SIGNALS, [], lambda waves, events: trip_ramp_figures(waves)),
+    "step": (DECISION_SIGNALS + ["bor"], ["step_start"], step_figures),
+    "ramp": (["vdd", "bor"], ["ramp_start"], ramp_figures),
+    "fall": (DECISION_SIGNALS + ["bor"], ["bisection_end", "fall_start"], fall_figures),
+    "supply": (["vdd", "bor", "isupply"], ["average_start"], supply_figures),
+    "function": (DECISION_SIGNALS + ["bor"], ["window", "glitch"], function_figures),
 }
 
 
@@ -253,18 +309,18 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Print the figures of one bench run as 'name = number'.")
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("waves", help="the wrdata file of the run")
-    parser.add_argument("--at", type=float, default=0.0, help="the time of the stimulus: step, ramp or fall start, or averaging start")
-    parser.add_argument("--hold", type=float, default=15e-6, help="latest time by which BOR must have been released")
-    parser.add_argument("--windows", default="", help="function bench: start:stop:expected,...")
+    parser.add_argument("--log", help="the run's log with the deck's event lines (default: run.log beside the waves)")
     args = parser.parse_args(argv)
 
-    names, measure = BENCHES[args.bench]
+    names, needed, measure = BENCHES[args.bench]
+    log = Path(args.log) if args.log else Path(args.waves).parent / "run.log"
     try:
         waves = read_waves(args.waves, names)
+        events = read_events(log, needed) if needed else {}
     except WaveformError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
-    figures, why = measure(waves, args)
+    figures, why = measure(waves, events)
     if not figures:
         print(f"{args.bench}: no figure, because {why}")
         return 0

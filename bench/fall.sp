@@ -1,40 +1,70 @@
-Baftrip assertion delay on a 15 mV/us rail fall
+Baftrip assertion delay on a 15 mV/us rail fall from the run's own static trip point
 .include monitor.inc
-.param vdd=1.2 vref=0.5
+.param tfall=14.5u
+.csparam bisection_end=6.5u
+.csparam fall_start={tfall}
 
-* Rail held until BOR is released, then falling at 15 mV/us
-vsupply supply 0 pwl(0 1.2 11u 1.2 31u 0.9)
-rsupply supply vdd 1
-* Rail decoupling of the core rail, 10 ns with the source resistance
-cdecap vdd 0 10n
-vreset resetsource 0 pwl(0 0 2u 0 2.01u 1.2)
+* Rail: a held level for the bisection, then 1.20 V, then the fall
+* The first six clocks bisect the static trip point over 1.048 to 1.112 V with the counter in
+* reset. The rail then returns to 1.20 V and reset ends, so the eighth high decision releases
+* BOR at about 14.1 us, before the fall starts.
+vsupply supply held dc 1.08
+vfall held 0 pwl(0 0 {tfall} 0 {tfall+20u} -0.3)
+.include stimulus.inc
+vresetshape resetshape 0 pwl(0 0 6.2u 0 6.201u 1)
+breset resetsource 0 v=v(resetshape)*v(vdd)
 rreset resetsource rst_n 1k
-
-* Reference and clock through their source impedance
-vrefsource refsource 0 {vref}
-rref refsource vref 10k
-vclock clocksource 0 pulse(1.2 0 500n 1n 1n 499n 1u)
-rclock clocksource clk 1k
 
 xdut vdd 0 vref clk rst_n bor dec bor_top
 xborload bor 0 cparasitic c=50f
 xdecload dec 0 cparasitic c=50f
 
-
 .control
 set wr_singlescale
 set wr_vecnames
-save vdd bor dec xdut.ph1 xdut.xcore.ph1e xdut.xcore.strobe xdut.bias_ok
+save vdd bor dec xdut.bias_ok xdut.ph1 xdut.xcore.ph1e xdut.xcore.strobe
+echo "event bisection_end $&bisection_end"
+echo "event fall_start $&fall_start"
 
-stop when v(bor) > 0.45 when time > 11.1e-6
-tran 2n 32u
-let tlast = time[length(time)-1]
-if tlast < 31.9e-6
-  let tnext = tlast + 0.1e-6
+* Bisection, one level a clock, read 0.2 us after each strobe
+let decisions = 6
+let low = 1.048
+let high = 1.112
+let level = 1.08
+let k = 1
+stop when time > 1.2e-6
+tran 5n 36u
+while k <= decisions
+  let last = length(time) - 1
+  let good = v(dec)[last] gt 0.5*v(vdd)[last]
+  echo "bisection $&k level $&level good $&good"
+  if good
+    let high = level
+  else
+    let low = level
+  end
+  let level = 0.5*(low + high)
+  if k < decisions
+    alter vsupply dc = $&level
+  else
+    alter vsupply dc = 1.2
+  end
+  let k = k + 1
   delete all
-  stop when time > $&tnext
+  if k <= decisions
+    let tnext = (k + 0.2)*1e-6
+    stop when time > $&tnext
+  else
+    stop when v(bor) > 0.45 when time > $&fall_start
+  end
   resume
 end
+
+* A little past the assertion
+let tnext = time[length(time)-1] + 0.1e-6
+delete all
+stop when time > $&tnext
+resume
 
 let vdd = v(vdd)
 let bor = v(bor)

@@ -2,7 +2,6 @@ Baftrip rail-referred noise estimate from .noise
 .include ../netlist/bor_bias.sp
 .include ../netlist/bor_divider.sp
 .include ../netlist/bor_preamp.sp
-.param vdd=1.08 vref=0.5
 
 * Rail at the trip point
 vsupply supply 0 dc 1.08 ac 0

@@ -2,7 +2,6 @@ Baftrip preamplifier loop gain during offset storage
 .include ../netlist/bor_bias.sp
 .include ../netlist/bor_divider.sp
 .include ../netlist/bor_preamp.sp
-.param vdd=1.2 vref=0.5
 
 vsupply supply 0 {vdd}
 rsupply supply vdd 1

@@ -1,5 +1,4 @@
 Baftrip bias start-up from the zero-current state
-.param vdd=1.2
 .include ../netlist/bor_bias.sp
 
 Vsupply supply 0 {vdd}

@@ -1,37 +1,38 @@
 Baftrip assertion after a rail step from 1.20 V to 0.90 V
 .include monitor.inc
-.param vdd=1.2 vref=0.5
+.param vstart=1.2 tstep=1.905u
+.csparam step_start={tstep}
 
-* Rail held until BOR is released, then stepped as CLK rises
-* A decision weighs the rail both when PH1E falls and when STROBE rises, so a step that starts
-* with a strobe is the last to be seen: two full clocks pass before its second low decision.
-vsupply supply 0 pwl(0 1.2 11u 1.2 11.1u 0.9)
-rsupply supply vdd 1
-* Rail decoupling of the core rail, 10 ns with the source resistance
-cdecap vdd 0 10n
-vreset resetsource 0 pwl(0 0 2u 0 2.01u 1.2)
+* Counter released at the start
+* The operating point is found in PH1 with the bias running and the counter released, so the
+* decision at 1 us is valid and high, and the measurement checks it.
+.include ../build/bor_deglitch_released.ic
+
+* Rail step
+* A decision weighs the rail when PH1E falls and when STROBE rises, so a step that the strobe
+* at 2 us still weighs high is seen a clock late. A sweep at ss_cold put the worst start at
+* 1.905 us, 95 ns before that strobe.
+vsupply supply 0 pwl(0 {vstart} {tstep} {vstart} {tstep+100n} 0.9)
+.include stimulus.inc
+vresetshape resetshape 0 1
+breset resetsource 0 v=v(resetshape)*v(vdd)
 rreset resetsource rst_n 1k
-
-* Reference and clock through their source impedance
-vrefsource refsource 0 {vref}
-rref refsource vref 10k
-vclock clocksource 0 pulse(1.2 0 500n 1n 1n 499n 1u)
-rclock clocksource clk 1k
 
 xdut vdd 0 vref clk rst_n bor dec bor_top
 xborload bor 0 cparasitic c=50f
 xdecload dec 0 cparasitic c=50f
 
-
 .control
 set wr_singlescale
 set wr_vecnames
-save vdd bor
+save vdd bor dec xdut.bias_ok xdut.ph1 xdut.xcore.ph1e xdut.xcore.strobe
+echo "event step_start $&step_start"
 
-stop when v(bor) > 0.45 when time > 11.1e-6
-tran 2n 17u
+let tend = step_start + 3.5e-6
+stop when v(bor) > 0.45 when time > $&step_start
+tran 5n $&tend
 let tlast = time[length(time)-1]
-if tlast < 16.9e-6
+if tlast < tend - 0.1e-6
   let tnext = tlast + 0.1e-6
   delete all
   stop when time > $&tnext
@@ -40,6 +41,11 @@ end
 
 let vdd = v(vdd)
 let bor = v(bor)
-wrdata step.dat vdd bor
+let dec = v(dec)
+let ph1 = v(xdut.ph1)
+let ph1e = v(xdut.xcore.ph1e)
+let strobe = v(xdut.xcore.strobe)
+let bias_ok = v(xdut.bias_ok)
+wrdata step.dat vdd bor dec ph1 ph1e strobe bias_ok
 .endc
 .end

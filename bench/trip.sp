@@ -1,20 +1,11 @@
-Baftrip falling trip point on a 1 mV/us rail ramp
+Baftrip falling trip point by bisection of a held rail
 .include monitor.inc
-.param vdd=1.2 vref=0.5
 
-* Rail from 1.105 V down through the trip point
-* It holds for five decisions, falls at 5 mV/us to 1.095 V and then at 1 mV/us, which is the
-* slope that every trip seen so far (1.076 V to 1.083 V) is measured on.
-vsupply supply 0 pwl(0 1.105 5u 1.105 7u 1.095 47u 1.055)
-rsupply supply vdd 1
-* Rail decoupling of the core rail, 10 ns with the source resistance
-cdecap vdd 0 10n
-
-* Reference and clock through their source impedance
-vrefsource refsource 0 {vref}
-rref refsource vref 10k
-vclock clocksource 0 pulse(1.2 0 500n 1n 1n 499n 1u)
-rclock clocksource clk 1k
+* Rail held at one level a clock
+* The operating point is found in PH1 with the bias running, so the first offset storage is
+* already settled and the first decision counts.
+vsupply supply 0 dc 1.08
+.include stimulus.inc
 
 xcore vdd 0 vref clk dec bias_ok ph1 bor_core
 xdecload dec 0 cparasitic c=50f
@@ -24,15 +15,34 @@ set wr_singlescale
 set wr_vecnames
 save vdd dec bias_ok ph1 xcore.ph1e xcore.strobe
 
-* Stop at the first low decision once the ramp runs
-stop when v(dec) < 0.3 when time > 6e-6
-tran 2n 48u
-let tlast = time[length(time)-1]
-if tlast < 47.9e-6
-  let tnext = tlast + 0.3e-6
-  delete all
-  stop when time > $&tnext
-  resume
+* Bisection over 1.048 to 1.112 V
+* Decision k is made at the strobe k us and read 0.2 us later, in PH1, where the next level is
+* set. Six decisions leave a bracket of 1 mV, as fine as the 1 mV/us ramp.
+let decisions = 6
+let low = 1.048
+let high = 1.112
+let level = 1.08
+let k = 1
+stop when time > 1.2e-6
+tran 5n 6.5u
+while k <= decisions
+  let last = length(time) - 1
+  let good = v(dec)[last] gt 0.5*v(vdd)[last]
+  echo "bisection $&k level $&level good $&good"
+  if good
+    let high = level
+  else
+    let low = level
+  end
+  let level = 0.5*(low + high)
+  alter vsupply dc = $&level
+  let k = k + 1
+  if k <= decisions
+    let tnext = (k + 0.2)*1e-6
+    delete all
+    stop when time > $&tnext
+    resume
+  end
 end
 
 let vdd = v(vdd)

@@ -1,10 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before any design work, from the specification and the plan alone. Each
-row below is a case shown to fail, the fix that went into the plan or the design, and the run
-that now covers it. Rows 1 to 7 come from the first review, row 8 from a second reading of the
-plan against the specification.
+The plan was reviewed before any design work, from the specification and the plan alone, and
+the first transistor-level cut was reviewed again once it worked. Each row below is a case shown
+to fail, the fix that went into the plan or the design, and the run that now covers it. Rows 1
+to 7 come from the review of the plan, rows 8 to 14 from the review of the first cut. A second
+reading of the plan against the specification found that the trip and fall rows must run on
+the extracted layout, which row 14 now carries.
 
 .. list-table::
    :header-rows: 1
@@ -73,10 +75,64 @@ plan against the specification.
        about 0.6 mV.
      - ``trip_spread`` at ff_hot.
    * - 8
-     - Trip spread and fall delay are bound on the extracted layout, but the plan runs them only
-       on schematics. An 8 fF coupling from each top plate to its own Ca bottom plate would move
-       the trip to 1.056 V while LVS stays clean.
+     - The first whole sign-off took about 300 CPU minutes, 47 minutes on 8 cores. A CI machine
+       with 2 cores would need about three hours against its limit of 120 minutes.
      - high
-     - Run ``trip`` and ``fall`` with the extracted divider, preamplifier and latch in the circuit
-       once they are drawn, the rest as schematic.
-     - Both rows stay in ``signoff/pending`` until the extracted netlists are used.
+     - The trip point is found by bisection of a held rail, six decisions a run. The step and
+       supply benches start with the counter released from initial conditions, and the function
+       sequence is shorter. Every run starts from an operating point in PH1 with the bias
+       running, and the largest time step is 5 ns. The rows, corners and sample counts are
+       unchanged. A charge tolerance of 1e-15 C stalled and was dropped.
+     - The user and system time of the whole ``signoff run``, recorded in the README with its
+       run. BUDGET_STATUS
+   * - 9
+     - The fall bench took the trip point from its own 15 mV/us decisions, so a decision path
+       that lags three clocks would trip 45 mV low and still read about 1.9 us.
+     - medium
+     - The fall bench first bisects its static trip point over six held levels with the counter
+       in reset, returns the rail to 1.20 V until BOR is released, and then falls at 15 mV/us.
+       The delay is timed from the crossing of that static trip point.
+     - ``fall_delay`` at every corner on the extracted blocks, and a measurement test in which a
+       decision three clocks late reads more than 4 us.
+   * - 10
+     - The function bench's 0.4 us glitch fell inside PH1 and was never sampled, so a counter
+       that asserts on one low decision would pass.
+     - medium
+     - The glitch starts 0.25 us before a sampling instant. The measurement counts the low
+       decisions inside it, and anything but exactly one is an error, as is BOR asserting.
+     - ``function_tt`` and ``function``, and measurement tests with a glitch that is never seen
+       and with a counter that asserts on a single low decision.
+   * - 11
+     - If CLK stops, the counter gets no PH1 edge and BOR holds its last state however low the
+       rail falls. BIAS_OK does not help, because it is sampled on the same edges.
+     - medium
+     - None in the circuit. The README and the datasheet state that CLK must run whenever the
+       rail is above 0.90 V. A clock-loss detector is not built.
+     - None. The case stays open.
+   * - 12
+     - The step bench applied the step at a strobe, but a step that starts up to about 90 ns
+       earlier is still weighed high and asserts later.
+     - low
+     - A sweep of the step's start over one clock at ss_cold without mismatch
+       (``make step-phase``) found the worst phase, and the step bench uses it.
+     - ``step_assert`` (40 samples, ss_cold), and the sweep recorded in
+       ``doc/notes/step-phase.md``.
+   * - 13
+     - CLK and RST_N swung to 1.2 V while the rail sat as low as 0.90 V, over-driving the input
+       buffer.
+     - low
+     - Every bench drives CLK and RST_N from shapes scaled by the monitored rail, through 1 kohm
+       with 1 ns edges.
+     - Every whole-circuit bench and the trip bench (``bench/stimulus.inc``).
+   * - 14
+     - A coupling of 1 fF from a top plate to a net that moves with the rail between PH1 and PH2
+       moves the trip by about 3 mV, while LVS stays clean and the schematic still trips at
+       1.080 V. An 8 fF coupling to each side's own Ca bottom plate would move it to 1.056 V.
+     - high
+     - The top plates run on TopMetal1 over their own rows, with no coupling to any clock line,
+       VDD or VREF in the extraction, and with equal couplings to every bottom-plate net on both
+       sides. Alternating rows and four bottom-plate lines under every column keep Cb/Ca at
+       2.1600 and 2.1604 after extraction. The trip and fall rows simulate the extracted
+       divider, preamplifier and latch.
+     - ``trip_spread`` and ``fall_delay`` on the extracted blocks, and ``divider_zero`` in
+       ``signoff/divider.toml`` (extracted zero within 0.13 mV of the schematic's).

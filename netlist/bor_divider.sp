@@ -21,16 +21,6 @@ XSBN1 BBN PH1 VREF VSS sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.
 XSBN2 BBN PH1B VREF VDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XSBN3 BBN PH2 VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* Estimated wire loads
-* Top plates run on TopMetal1 over the array, bottom plates on Metal2 to Metal4.
-XWXP XP VSS cparasitic c=20f
-XWXN XN VSS cparasitic c=20f
-XWBAP BAP VSS cparasitic c=15f
-XWBBP BBP VSS cparasitic c=25f
-XWBAN BAN VSS cparasitic c=15f
-XWBBN BBN VSS cparasitic c=25f
-XWREF VREF VSS cparasitic c=10f
-
 * Capacitor banks
 * Every unit is its own instance, because copies made with m share one mismatch draw.
 

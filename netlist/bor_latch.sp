@@ -56,8 +56,4 @@ XM24 QB Q VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.
 XM25 DEC QB VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XM26 DEC QB VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* estimated wire loads
-XC1 OP VSS cparasitic c=1f
-XC2 ON VSS cparasitic c=1f
-XC3 DEC VSS cparasitic c=2f
 .ends bor_latch

@@ -11,8 +11,10 @@ XM2B OUTP INN TAIL VSS sg13_lv_nmos w=10u l=0.7u ad=3.4p as=3.4p pd=20.68u ps=20
 
 * Loads
 * Same rhigh sheet and width as the bias resistor, so the drop is a fixed multiple of UT.
-XRLP VDD OUTP VSS rhigh w=0.5u l=67.7u
-XRLN VDD OUTN VSS rhigh w=0.5u l=67.7u
+* Drawn as four legs (b=3), where l is one leg. The model counts (b+1) l plus the three bends,
+* 67.71 um in all, against 67.7 um straight.
+XRLP VDD OUTP VSS rhigh w=0.5u l=16.42u b=3
+XRLN VDD OUTN VSS rhigh w=0.5u l=16.42u b=3
 
 * Tail, six copies of the bias unit for 3 uA
 XT1 TAIL NBIAS VSS VSS sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
@@ -33,8 +35,4 @@ XSN INN PH1EB OUTP VDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4
 XDP INP PH1E INP VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XDN INN PH1E INN VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* Estimated wire loads
-XWOP OUTP VSS cparasitic c=5f
-XWON OUTN VSS cparasitic c=5f
-XWT TAIL VSS cparasitic c=3f
 .ends bor_preamp

@@ -1,0 +1,15 @@
+* Rail, reference and clock of the monitor benches
+* The deck defines the source vsupply on node supply.
+
+rsupply supply vdd 1
+* Rail decoupling, 10 ns with the source resistance
+cdecap vdd 0 10n
+
+vrefsource refsource 0 {vref}
+rref refsource vref 10k
+
+* CLK swings between VSS and the monitored rail, because the chip's clock source sits on the
+* same rail. The shape is 1 while CLK is high.
+vclockshape clockshape 0 pulse(1 0 500n 1n 1n 499n 1u)
+bclock clocksource 0 v=v(clockshape)*v(vdd)
+rclock clocksource clk 1k

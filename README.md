@@ -71,25 +71,31 @@ every failure stands in `signoff/pending`, which `make test` prints at the end.
 
 | Command | What it does |
 | --- | --- |
-| `make` | Synthesises the deglitch counter onto sg13g2_stdcell and writes `build/bor_deglitch.sp` |
+| `make` | Synthesises the deglitch counter onto sg13g2_stdcell, writes `build/bor_deglitch.sp` and the counter's released state, and draws the divider, preamplifier and latch into `build/layout/` |
 | `make sim` | Runs the whole circuit at typical through a rail dip and prints when BOR asserts and releases |
 | `make rtl` | Runs the counter's testbench on the RTL and on the synthesised gates in Icarus |
-| `make test` | Runs the pytest suite and the whole sign-off, `signoff run signoff/baftrip.toml` |
+| `make test` | Runs the pytest suite and the whole sign-off: `signoff run` on the divider, preamplifier and latch configurations and on `signoff/baftrip.toml`, each under `/usr/bin/time -v` |
+| `make trip-compare` | Outside CI: the trip point by bisection and by a 1 mV/us ramp on three samples at each corner |
+| `make step-phase` | Outside CI: the rail step started anywhere in one clock at ss_cold, for the worst phase |
+| `make crossings` | Outside CI: each block's shortest bench at the eight corner crossings, recorded in `doc/crossings.md` |
 
-`.ci/run` installs the Python packages of `requirements.txt` and calls `make test`. It uses no
-Debian package beyond the machine image.
+`.ci/run` installs GNU time if it is missing and the Python packages of `requirements.txt`, and
+calls `make test`. The EDA tools (ngspice, Yosys, Icarus Verilog, KLayout, Magic, Netgen) and the
+PDK come with the machine image.
 
 ## Layout of the repository
 
 | Folder | Contents |
 | --- | --- |
 | `netlist/` | One hand-written SPICE subcircuit for each analog block, plus `bor_core` and `bor_top` |
+| `layout/` | The klayout.db script that draws the divider, preamplifier and latch from the kit's PCells |
 | `rtl/` | The deglitch counter and its self-checking testbench |
 | `bench/` | ngspice testbenches, one for each figure of the specification |
-| `baftrip/` | The measurements that read the benches' waveforms |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `baftrip/` | The measurements that read the benches' waveforms, and the counter's released state |
+| `signoff/` | The sign-off configurations (the monitor and its three drawn blocks), the locked limits and the pending list |
+| `sweeps/` | The configuration of the sweeps that run outside CI |
 | `tests/` | pytest tests, test inputs (`cases/`) and the planted faults (`faults/`) |
-| `doc/` | The design review and notes on each design failure met |
+| `doc/` | The design review, the corner crossings, the layout pictures and notes on each design failure met |
 
 ## Simulation cost
 
