@@ -53,15 +53,16 @@ def released_levels(netlist_text):
 
 
 def initial_conditions(levels, path):
-    """.ic lines for both storage loops of each flip-flop, with CLK high.
+    """.ic lines that hold each flip-flop's slave node at its stored level, with CLK high.
 
-    With CLK high the slave follows the master, so net5 holds the stored level and net6, the
-    master's other side, holds its inverse. The deck sets vstart, its rail at time zero.
+    With CLK (PH1) high the slave follows the master, so net5 carries the stored level and Q
+    follows it. Forcing the master's node net6 as well over-constrained the operating point,
+    which then failed on one mismatch sample at ss_cold. The deck sets vstart, its rail at time
+    zero.
     """
     lines = ["* Released state of the deglitch counter, written by baftrip.released from the build"]
     for name, level in sorted(levels.items()):
-        stored, inverse = ("{vstart}", "0") if level else ("0", "{vstart}")
-        lines.append(f".ic v({path}.{name.lower()}.net5)={stored} v({path}.{name.lower()}.net6)={inverse}")
+        lines.append(f".ic v({path}.{name.lower()}.net5)={'{vstart}' if level else '0'}")
     return "\n".join(lines) + "\n"
 
 

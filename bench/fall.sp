@@ -33,7 +33,7 @@ let high = 1.112
 let level = 1.08
 let k = 1
 stop when time > 1.2e-6
-tran 5n 36u
+tran 2n 36u
 while k <= decisions
   let last = length(time) - 1
   let good = v(dec)[last] gt 0.5*v(vdd)[last]

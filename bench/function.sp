@@ -34,7 +34,7 @@ echo "event window 23e-6 37.5e-6 1"
 echo "event window 38.5e-6 41e-6 0"
 echo "event glitch 17.25e-6 19.5e-6"
 
-tran 5n 41.2u
+tran 2n 41.2u
 let vdd = v(vdd)
 let bor = v(bor)
 let dec = v(dec)

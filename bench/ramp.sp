@@ -25,7 +25,7 @@ echo "event ramp_start $&ramp_start"
 
 * Stop once BOR is released
 stop when v(bor) < 0.3 when time > $&ramp_start
-tran 5n $&tstop
+tran 2n $&tstop
 let tlast = time[length(time)-1]
 if tlast < tstop - 0.1e-6
   let tnext = tlast + 0.1e-6

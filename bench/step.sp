@@ -30,7 +30,7 @@ echo "event step_start $&step_start"
 
 let tend = step_start + 3.5e-6
 stop when v(bor) > 0.45 when time > $&step_start
-tran 5n $&tend
+tran 2n $&tend
 let tlast = time[length(time)-1]
 if tlast < tend - 0.1e-6
   let tnext = tlast + 0.1e-6

@@ -22,7 +22,7 @@ set wr_singlescale
 set wr_vecnames
 save vdd bor vsupply#branch
 echo "event average_start $&average_start"
-tran 5n $&tstop
+tran 2n $&tstop
 let vdd = v(vdd)
 let bor = v(bor)
 let isupply = i(vsupply)

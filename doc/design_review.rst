@@ -81,10 +81,12 @@ the extracted layout, which row 14 now carries.
      - The trip point is found by bisection of a held rail, six decisions a run. The step and
        supply benches start with the counter released from initial conditions, and the function
        sequence is shorter. Every run starts from an operating point in PH1 with the bias
-       running, and the largest time step is 5 ns. The rows, corners and sample counts are
-       unchanged. A charge tolerance of 1e-15 C stalled and was dropped.
+       running, and the trip bench steps at most 5 ns. The rows, corners and sample counts are
+       unchanged. A charge tolerance of 1e-15 C stalled and was dropped, and so was a 5 ns step
+       in the whole-circuit benches, where one fall run stalled.
      - The user and system time of the whole ``signoff run``, recorded in the README with its
-       run. BUDGET_STATUS
+       run. The budget is still missed by about a factor of two and stays in
+       ``signoff/pending``.
    * - 9
      - The fall bench took the trip point from its own 15 mV/us decisions, so a decision path
        that lags three clocks would trip 45 mV low and still read about 1.9 us.

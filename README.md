@@ -26,41 +26,53 @@ VDD = VREF x Cb/Ca = 0.500 V x 54/25 = 1.080 V, whatever the unit capacitance, i
 temperature. The preamplifier stores its own offset on the top plates in PH1, so its offset
 reaches the rail divided by (A+1) and by the rail gain of the divider (about 0.52).
 
+## Using the monitor
+
+CLK must run at 1 MHz whenever the rail is above 0.90 V. The counter only moves on PH1 edges,
+so with CLK stopped BOR holds its last state however low the rail falls, and no clock-loss
+detector is built. CLK and RST_N swing between VSS and the monitored rail. VREF is 0.500 V
+through a source impedance of up to 10 kohm. RST_N low asserts BOR and clears the count, and the
+first release follows eight high decisions after it.
+
 ## Results
 
-All figures below come from the CI run of commit 7ef042e in a fresh clone on this machine
-(`bash .ci/run`, 2026-12-22, 8 cores), which ended SIGNOFF OPEN. Every transistor figure is
-from the schematic netlists (with estimated wire loads), because no block is drawn yet. Mismatch
-rows use 40 fixed-seed samples at each listed corner.
+RESULTS_TEXT
 
-| Row | Limit | Figure | Worst corner | Source | Status |
-| --- | --- | --- | --- | --- | --- |
-| trip_spread, falling trip at 3 sigma | 1.060 to 1.100 V | 1.0734 to 1.0850 V | ff_hot | schematic, 3 x 40 samples | met |
-| trip_spread_stretch | 1.070 to 1.090 V | 1.0734 to 1.0850 V | ff_hot | schematic, 3 x 40 samples | met (stretch) |
-| step_assert, 1.20 V to 0.90 V | at most 3 clocks | 2.196 clocks | ss_cold | schematic, 40 samples | met |
-| ramp_release, 10 us and 100 us ramps | at least 1.05 V | 1.101 V | ff_hot, 100 us | schematic | met |
-| fall_delay at 15 mV/us | at most 4 us | 1.93 us | ss_cold | schematic | met |
-| supply_current | at most 10 uA | 7.06 uA | tt | schematic | met |
-| function_tt | 0 wrong states | 0 | tt | schematic | met |
-| function | 0 wrong states | 0 | every corner | schematic | met |
-| autozero_phase_margin | at least 60 deg | 103.4 deg | tt | schematic | met |
-| bias_startup | at most 5 us | 0.48 us | ss_cold | schematic | met |
-| noise, estimate from .noise | at most 1 mV | 0.73 mV | ff_hot | schematic | met (stretch) |
-| logic_bench | 0 mismatches | 0 | RTL and gates | Icarus | met |
-| logic_reset | 0 unknowns | 0 | RTL and gates | Icarus | met |
-| model_ramp_release | at least 1.05 V | none | | model not built | pending |
-| model_agreement | within 3 mV | none | | model not built | pending |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | none | | flow not run | pending |
+## Layout
 
-The trip point sits at 1.0799 V (tt), 1.0798 V (ss_cold) and 1.0789 V (ff_hot) on average, with a
-sigma of 1.5 to 1.8 mV. The figure is quantised to 1 mV by the 1 mV/us ramp and the 1 MHz clock.
-The binding trip and fall rows must hold on the extracted layout, so they stay on the pending
-list until the divider, preamplifier and latch are drawn. Both planted faults (a tail ten times
-too wide, and a counter that releases after seven high decisions) fail their rows.
+The divider, preamplifier and latch are drawn by `layout/bor_layout.py` from the kit's PCells.
+Each has its own sign-off configuration (`signoff/divider.toml`, `preamp.toml`, `latch.toml`)
+with the three corners, zero DRC errors, an LVS match, a capacitance-only extraction and one row
+on the extracted block alone. The monitor's benches simulate the same extractions.
 
-`signoff/pending` lists every open item: the model, the counter's OpenROAD flow, the layout of
-the three drawn blocks with their configurations, the two faults that wait for the model and
-the layout, the corner crossings and the simulation time.
+| Block | Area | Own row | Figure at tt, ss_cold, ff_hot |
+| --- | --- | --- | --- |
+| bor_divider | 7524 um2 | divider_zero, 1.078 to 1.082 V | 1.08009, 1.08010, 1.07916 V |
+| bor_preamp | 997 um2 | preamp_gain, at least 6 | 7.47, 7.62, 6.76 |
+| bor_latch | 423 um2 | latch_decision, at most 40 ns | 2.45, 6.62, 2.02 ns |
+
+The divider's 158 units form alternating XP and XN rows inside a ring of dummies. Every XN unit
+is the point reflection of an XP unit through the array's centre, and every bank is spread over
+the whole array. The top plates run on TopMetal1 over their own rows and couple to no clock
+line, VDD or VREF in the extraction. Cb/Ca reads 2.1600 on XP and 2.1604 on XN after extraction
+(2.16 drawn), and the extracted zero crossing lies within 0.13 mV of the schematic's. The
+preamplifier's four input halves stand in one ABBA column with the tail units beside it, and the
+latch is a mirror image about its centre line. The design notes under `doc/notes/` (divider,
+preamplifier and latch layout) give the details. The pictures below are made from the built GDS
+by `scripts/layout_png.py`.
+
+| Divider | Preamplifier | Latch |
+| --- | --- | --- |
+| ![divider](doc/layout-divider.png) | ![preamplifier](doc/layout-preamp.png) | ![latch](doc/layout-latch.png) |
+
+The planted layout fault (one CaP unit's bottom plate drawn onto the CbP net) fails LVS in
+`signoff/divider.toml`.
+
+## Corner crossings
+
+Each block's shortest bench was run once at the eight corner crossings that the specification's
+ranges allow beyond the three sign-off corners (`make crossings`). Every block works and every
+figure holds there. `doc/crossings.md` has the table and its run.
 
 ## Building and testing
 
@@ -99,23 +111,4 @@ PDK come with the machine image.
 
 ## Simulation cost
 
-The same CI run took 47 minutes of wall time on 8 cores, of which the sign-off's benches took
-42 and the planted faults 5. That is over the 30-minute aim, and on a 2-core machine the run
-would take about three hours. The benches used 317 CPU minutes in all.
-
-| Bench | Runs | CPU minutes | CPU seconds a simulated clock |
-| --- | --- | --- | --- |
-| trip (core alone) | 120 | 168 | 3.6 on average, 5.1 at tt |
-| step (whole circuit) | 40 | 77 | 8.7 |
-| ramp | 6 | 34 | 7.7 |
-| function | 3 | 25 | 8.3 at tt |
-| fall, supply, stability, startup, noise | 13 | 13 | 7.8 to 8.4 |
-
-The plan assumed 0.8 s a clock for the core and 4 s for the whole circuit. The measured cost is
-four and two times higher, mostly because every run needs reltol 1e-4, a charge tolerance of
-1e-16 C and a 2 ns largest step to give right decisions and counts (see
-`doc/notes/simulation-settings.md`). The benches were shortened within their rows: the trip
-ramp falls at 5 mV/us from 1.105 V to 1.095 V before the 1 mV/us part, every run stops at its
-event, and the whole-circuit benches act at 11 us, after BOR is released at 9.2 us. The budget
-still does not close, and this stands on the pending list. The figures are wall times of each
-ngspice run, one thread each, with eight running at once.
+SIMCOST_TEXT

@@ -20,3 +20,12 @@ Two other settings were tried on the trip bench at tt alone and were not taken u
 factor of 20 (36% fewer iterations, same decisions), and a truncation factor of 20 together with
 1e-15 C, which put the preamplifier output 40 mV off from the fourth clock on and moved the
 trip point by 11 mV. That run is the reason no setting is taken from one deck at one corner.
+
+## A 5 ns step in the whole circuit
+
+With 1e-16 C kept, the largest step went from 2 ns to 5 ns in every transient bench. In the CI
+run of commit b3cd1aa the 120 trip runs (core alone) passed, but the fall bench at ss_cold
+stalled at 19.167 us, again a few nanoseconds before STROBE falls, with "trouble with node vdd".
+The same deck at 2 ns passed (1.636 us). The whole-circuit benches (step, ramp, fall, supply,
+function) went back to 2 ns, and only the trip bench keeps 5 ns, on the evidence of those 120
+runs.

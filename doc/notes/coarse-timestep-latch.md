@@ -5,5 +5,7 @@ clock in six, and with mismatch a 10 ns step still got some decisions wrong. The
 within 1 to 4 ns, and ngspice stepped across it without noticing. Lowering the charge tolerance
 (chgtol 1e-16) did not help at 10 or 20 ns.
 
-Every transient bench runs with a 2 ns largest step (`tran 2n ...`). At 2 ns, and at 5 ns with
-reltol 1e-4, every decision on the failing decks was right and matched a 0.2 ns run.
+At 2 ns, and at 5 ns with reltol 1e-4, every decision on the failing decks was right and matched
+a 0.2 ns run. The transient benches ran at 2 ns first and now run at 5 ns (`tran 5n ...`), which
+saves about 12% of the Newton iterations. On the trip bench at tt the two gave the same seven
+decisions and preamplifier outputs within 30 uV at every strobe.

@@ -21,8 +21,8 @@ edge. With `chgtol=1e-16` none of 76 trip runs stalled and every trip figure mat
 runs to the last digit, at about twice the CPU time. A smaller damping factor (xmu 0.4) or a
 stricter truncation factor (trtol 1) still stalled.
 
-Every bench now runs with trapezoidal integration, reltol 1e-4, chgtol 1e-16 and a 2 ns largest
-step, and the sign-off adds `cshunt=1e-15` and `rshunt=1e12`, a 1 fF load and a 1 Tohm leak on
+Every bench now runs with trapezoidal integration, reltol 1e-4, chgtol 1e-16 and a 5 ns largest
+step (2 ns at first, see the coarse-timestep note), and the sign-off adds `cshunt=1e-15` and `rshunt=1e12`, a 1 fF load and a 1 Tohm leak on
 every node. Both are below what any drawn wire and junction carry (a top plate loses under 1 uV
 a clock through 1 Tohm, on both sides alike). reltol 1e-3 with the same charge tolerance made the
 counter miscount again. The benches feed the rail through 1 ohm into 10 nF, a 10 ns time

@@ -1,0 +1,47 @@
+# Simulation budget of the sign-off
+
+The whole `signoff run signoff/baftrip.toml`, faults included and with the drawn blocks
+extracted, must stay within 150 CPU minutes (user plus system time), so that a CI machine with
+two cores finishes within its 120 minutes. The first cut needed about 300.
+
+## Where the time goes
+
+On this machine one clock of the core alone (bias, clock generator, divider, preamplifier and
+latch, about 150 MOS) costs 5 to 6 CPU s at tt, and one clock of the whole circuit costs 15 to
+18 CPU s, because the deglitch counter adds 208 kit-cell MOS to every Newton iteration. About 90%
+of the time is device evaluation (`rusage all`), and most time points fall in the 10 ns after
+the CLK rise, the PH1 rise and the CLK fall, where the charge tolerance of 1e-16 C holds the
+step short. The whole-circuit benches therefore cost about three times the core benches a clock.
+
+Single runs, each timed with `/usr/bin/time -v` on 2026-12-22 while other runs shared the machine:
+
+| Bench | Before | After | What changed |
+| --- | --- | --- | --- |
+| trip, tt | 131 s, 23 clocks on a ramp | 41 s for seven decisions at a 2 ns step | bisection of a held rail from an operating point in PH1 |
+| step, ss_cold | 250 s, 13.3 clocks | 89 s, 5.3 clocks | counter released by initial conditions, step after one valid decision |
+| function, tt | 60 clocks | 649 s, 41.2 clocks | sequence compressed around the release at 8.1 us |
+| fall, tt | 32 clocks on the old bench | 371 s, about 25 clocks | bisection, release, then the fall (finding 9 adds the release wait) |
+| supply, tt | 31.2 clocks | 325 s, 21.6 clocks | counter released by initial conditions |
+| ramp, 10 us, tt | 3 us of hold before the ramp | 228 s, 14.3 clocks | the ramp starts when reset ends |
+
+The largest step went from 2 ns to 5 ns, which cut the Newton iterations of a trip run by 12%
+(34,501 to 30,322) and left the preamplifier output at every strobe within 30 uV. The trip
+row now takes six decisions, a 1 mV bracket.
+
+## Attempts that failed
+
+1. A charge tolerance of 1e-15 C with a 5 ns step cut a trip run's iterations by 38%, but 3 of
+   the first 66 trip runs and one step run stalled (charge-tolerance-stalls note).
+2. A truncation factor of 20 on top of it moved one trip point by 11 mV, and a truncation
+   factor of 20 alone, though right on the one run tried, was not taken without a population
+   of runs to show that it cannot stall.
+3. The sign-off with every lever that held, measured in CI: BUDGET_FIGURE.
+
+## What would close it
+
+The whole-circuit benches (step 40 runs, ramp 6, function 3, fall 3, supply twice) simulate
+about 670 clocks of the whole circuit, which is two thirds of the total, and the counter is two
+thirds of each of those clocks. Simulating the counter as its synthesised logic in ngspice's
+event-driven simulator, bridged to DEC, PH1 and BOR, would bring a whole-circuit clock close to a
+core clock and the sign-off near 120 CPU minutes. The plan simulates the counter as transistors
+at every corner, so that change is the plan's to make, and the budget stays open until then.
