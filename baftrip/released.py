@@ -53,16 +53,15 @@ def released_levels(netlist_text):
 
 
 def initial_conditions(levels, path):
-    """.ic lines that hold each flip-flop's slave node at its stored level, with CLK high.
+    """.ic lines that hold each flip-flop's master at the inverse of its stored level, CLK high.
 
-    With CLK (PH1) high the slave follows the master, so net5 carries the stored level and Q
-    follows it. Forcing the master's node net6 as well over-constrained the operating point,
-    which then failed on one mismatch sample at ss_cold. The deck sets vstart, its rail at time
-    zero.
+    With CLK (PH1) high the master holds and the slave follows it through its transmission
+    gate, so Q is the inverse of the master's node net6 and that node alone sets the state.
+    The deck sets vstart, its rail at time zero.
     """
     lines = ["* Released state of the deglitch counter, written by baftrip.released from the build"]
     for name, level in sorted(levels.items()):
-        lines.append(f".ic v({path}.{name.lower()}.net5)={'{vstart}' if level else '0'}")
+        lines.append(f".ic v({path}.{name.lower()}.net6)={'0' if level else '{vstart}'}")
     return "\n".join(lines) + "\n"
 
 

@@ -30,9 +30,9 @@ def test_a_netlist_without_flops_is_refused():
         released.released_levels("X0 bor a VDD VSS sg13g2_inv_1\n")
 
 
-def test_each_slave_node_gets_its_level():
+def test_each_master_holds_the_inverse_level():
     lines = released.initial_conditions({"X2": 1, "X0": 0}, "xdut.xcount").splitlines()
-    assert lines[1:] == [".ic v(xdut.xcount.x0.net5)=0", ".ic v(xdut.xcount.x2.net5)={vstart}"]
+    assert lines[1:] == [".ic v(xdut.xcount.x0.net6)={vstart}", ".ic v(xdut.xcount.x2.net6)=0"]
 
 
 def test_main_fails_on_a_missing_netlist(tmp_path, capsys):

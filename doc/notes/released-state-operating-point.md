@@ -1,16 +1,22 @@
-# Operating point failed with the counter's released state forced
+# Operating point and state with the counter's released state forced
 
 The step and supply benches start with the counter released, from `.ic` lines that the build
-writes (baftrip/released.py). The first version forced both storage nodes of every flip-flop,
-the slave's net5 at the stored level and the master's net6 at its inverse. In the CI run of
-commit b3cd1aa one of the 40 step samples (ss_cold, seed 26) failed its operating point: gmin
-stepping, source stepping and the transient operating point all gave up, and the run gave no
-figure. The same deck found its operating point at once with no `.ic` (but started asserted,
-as every operating point without them does here) and with `.ic` on net5 alone or on net6 alone,
-both released.
+writes (baftrip/released.py). With CLK (PH1) high at the operating point, the master of each
+flip-flop holds its state and the slave follows it through a transmission gate, so Q is the
+inverse of the master's node net6.
 
-With CLK (PH1) high at the operating point the slave follows the master through its
-transmission gate, so the stored level needs one node. Forcing two nodes of one loop through
-the solver's large conductances left the Newton iteration nothing to move on that sample. The
-`.ic` lines now hold net5 alone, and the measurements still check that BOR is low from the start
-and that a valid high decision comes before the step.
+The first version forced both storage nodes of every flip-flop, the slave's net5 at the stored
+level and the master's net6 at its inverse. In the CI run of commit b3cd1aa one of the 40 step
+samples (ss_cold, seed 26) failed its operating point: gmin stepping, source stepping and the
+transient operating point all gave up, and the run gave no figure. The same deck found its
+operating point with `.ic` on net5 alone or on net6 alone.
+
+The second version forced net5 alone. In the CI run of commit 95c50c9 seed 12 at ss_cold then
+started with BOR low, but the master had settled the other way while net5 was held, and as
+soon as the transient released net5 the master overwrote the slave and BOR asserted before the
+step. The measurement refused the run ("BOR was not released from the start until the step"),
+as it should.
+
+The `.ic` lines now hold net6 alone, the node that sets the state while CLK is high. The
+measurements still check that BOR is low from the start and that a valid high decision comes
+before the step.
