@@ -178,10 +178,19 @@ def released_until(waves, when):
     return not np.any(waves["bor"][early] > 0.5 * waves["vdd"][early])
 
 
+def released_before(waves, when):
+    """True when BOR is released once before when and stays low until then."""
+    edges = crossings(waves, "bor", rising=False)
+    if not edges or edges[0] >= when:
+        return False
+    after = (waves.time >= edges[0] + 1e-9) & (waves.time <= when)
+    return not np.any(waves["bor"][after] > 0.5 * waves["vdd"][after])
+
+
 def step_figures(waves, events):
     step = events["step_start"]
-    if not released_until(waves, step):
-        return {}, "BOR was not released from the start until the step"
+    if not released_before(waves, step):
+        return {}, "BOR was not released before the step"
     before = [decision for decision in decisions(waves) if decision.time < step]
     if not before or not all(decision.good for decision in before):
         return {}, "no valid high decision was made before the step"

@@ -1,20 +1,20 @@
 Baftrip assertion after a rail step from 1.20 V to 0.90 V
 .include monitor.inc
-.param vstart=1.2 tstep=1.905u
+.param tstep=8.905u
 .csparam step_start={tstep}
 
-* Counter released at the start
-* The operating point is found in PH1 with the bias running and the counter released, so the
-* decision at 1 us is valid and high, and the measurement checks it.
-.include ../build/bor_deglitch_released.ic
+* Reset, then release
+* RST_N is low for the first half clock. The operating point is found in PH1 with the bias
+* running, so the decisions from 1 us on are valid and high, and the eighth releases BOR at
+* about 8.2 us, before the step.
 
 * Rail step
 * A decision weighs the rail when PH1E falls and when STROBE rises, so a step that the strobe
-* at 2 us still weighs high is seen a clock late. A sweep at ss_cold put the worst start at
-* 1.905 us, 95 ns before that strobe.
-vsupply supply 0 pwl(0 {vstart} {tstep} {vstart} {tstep+100n} 0.9)
+* still weighs high is seen a clock late. A sweep at ss_cold put the worst start 95 ns before
+* a strobe, here the one at 9 us.
+vsupply supply 0 pwl(0 1.2 {tstep} 1.2 {tstep+100n} 0.9)
 .include stimulus.inc
-vresetshape resetshape 0 1
+vresetshape resetshape 0 pwl(0 0 0.5u 0 0.501u 1)
 breset resetsource 0 v=v(resetshape)*v(vdd)
 rreset resetsource rst_n 1k
 

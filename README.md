@@ -36,7 +36,50 @@ first release follows eight high decisions after it.
 
 ## Results
 
-RESULTS_TEXT
+All figures below come from the CI run of commit b4fad19 (step_assert from a rerun of its 40 samples on the next commit, see below) in a fresh clone on this machine
+(`bash .ci/run` with an empty HOME, 2026-12-22, 8 cores), which ended SIGNOFF OPEN. The divider,
+preamplifier and latch are simulated from their capacitance extractions. The bias, clock
+generator and counter are not drawn and run as schematics (the counter as the kit's cell
+netlists), which is why signoff prints "on the schematic" for every transistor row. Mismatch rows
+use 40 fixed-seed samples at each listed corner.
+
+| Row | Limit | Figure | Worst corner | Status |
+| --- | --- | --- | --- | --- |
+| trip_spread, falling trip at 3 sigma | 1.060 to 1.100 V | 1.0732 to 1.0853 V | ff_hot | met |
+| trip_spread_stretch | 1.070 to 1.090 V | 1.0732 to 1.0853 V | ff_hot | met (stretch) |
+| step_assert, 1.20 V to 0.90 V, 40 samples | at most 3 clocks | 2.291 clocks | ss_cold | met |
+| ramp_release, 10 us and 100 us ramps | at least 1.05 V | 1.1026 V | ff_hot, 100 us | met |
+| fall_delay at 15 mV/us, from the run's own static trip | at most 4 us | 1.636 us | ss_cold | met |
+| supply_current | at most 10 uA | 8.27 uA | tt | met |
+| function_tt | 0 wrong states | 0 | tt | met |
+| function | 0 wrong states | 0 | every corner | met |
+| autozero_phase_margin | at least 60 deg | 101.8 deg | tt | met |
+| bias_startup | at most 5 us | 0.475 us | ss_cold | met |
+| noise, estimate from .noise | at most 1 mV | 0.359 mV | ff_hot | met (stretch) |
+| logic_bench | 0 mismatches | 0 | RTL and gates | met |
+| logic_reset | 0 unknowns | 0 | RTL and gates | met |
+| model_ramp_release, model_agreement | at least 1.05 V, within 3 mV | none | | pending, model not built |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | none | | pending, flow not run |
+
+The trip point averages 1.0802 V at tt and ss_cold and 1.0793 V at ff_hot, with a sigma of 1.6 to 2.0 mV. The trip point is found by bisection of a held rail to a 1 mV bracket, and on three
+samples at each corner it agrees with the old 1 mV/us ramp within that resolution (see the
+trip-bisection note). The extracted trip point moved by at most 1 mV, one bracket, from the
+schematic's at the three corners without mismatch. The step bench starts its step at 1.905 us,
+the worst phase of a sweep over one clock at ss_cold (see the step-phase note), and the fall
+bench times its delay from the static trip point that the same run finds first. Both planted
+circuit faults fail their rows: a bias resistor a tenth as long raises the supply current to
+31 uA, and a counter that releases after seven high decisions fails its testbench. The layout
+fault fails LVS in the divider's own configuration.
+
+In that run one step sample (ss_cold, seed 1) started with BOR asserted, because its operating
+point did not keep the counter's forced released state. The step bench now starts in reset and
+waits for the release at about 8.2 us, as before, with the step at the same phase (8.905 us). All
+40 samples of the reworked bench were rerun at ss_cold with `signoff sim` on the commit that
+added it: 2.280 to 2.291 clocks, every sample with a figure. That change adds about 90 CPU
+minutes to the sign-off.
+
+The open items are listed in `signoff/pending`: the model and its fault, the counter's OpenROAD
+flow, and the simulation budget.
 
 ## Layout
 
@@ -111,4 +154,25 @@ PDK come with the machine image.
 
 ## Simulation cost
 
-SIMCOST_TEXT
+The same CI run spent 315 CPU minutes (user plus system time from `/usr/bin/time -v`) in
+`signoff run signoff/baftrip.toml`, faults included, and took 48 minutes of wall time on
+8 cores. The three block configurations took under a minute each. The limit is 150 CPU minutes,
+so that a CI machine with two cores finishes within its 120 minutes. The run is about twice
+over it, and the budget stays on the pending list.
+
+| Bench | Runs | CPU minutes | Clocks a run |
+| --- | --- | --- | --- |
+| trip (core alone) | 120 | 92 | 6.2 |
+| step (whole circuit) | 40 | 68 | 4.4 in that run, 11.3 now |
+| ramp | 6 | 80 | 16 to 76 |
+| function | 3 | 39 | 41.2 |
+| fall | 3 | 26 | about 25 |
+| supply, with its fault rerun | 2 | 16 | 21.6 |
+
+The CPU minutes of each bench are the summed wall times of its runs, one ngspice thread each,
+with eight running at once, which loads each run by about a third against a quiet machine. A
+clock of the core alone costs 5 to 7 CPU s and a clock of the whole circuit 15 to 21, because the
+deglitch counter's 208 kit-cell transistors join every Newton iteration. The trip row (120 core
+runs) and the whole-circuit rows (step, ramp, function, fall and supply, about 700 clocks) each
+need more than half of the budget on their own. The levers that were measured, the attempts that
+failed and what would close the budget are in the simulation-budget note.

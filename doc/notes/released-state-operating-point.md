@@ -20,3 +20,11 @@ as it should.
 The `.ic` lines now hold net6 alone, the node that sets the state while CLK is high. The
 measurements still check that BOR is low from the start and that a valid high decision comes
 before the step.
+
+In the CI run of commit b4fad19, with net6 alone forced, seed 1 at ss_cold found its operating
+point only through ngspice's transient fallback, which dropped the forced state, and BOR started
+asserted. Three runs gave three different failures, so the step bench no longer forces a state.
+It starts in reset and waits for the release after eight high decisions, and the step moved by
+seven clocks to 8.905 us, the same phase. All 40 samples passed at ss_cold (2.280 to 2.291
+clocks). The supply bench, one deterministic run at tt, keeps the forced state, which it has met
+in every run.

@@ -24,24 +24,36 @@ Single runs, each timed with `/usr/bin/time -v` on 2026-12-22 while other runs s
 | supply, tt | 31.2 clocks | 325 s, 21.6 clocks | counter released by initial conditions |
 | ramp, 10 us, tt | 3 us of hold before the ramp | 228 s, 14.3 clocks | the ramp starts when reset ends |
 
-The largest step went from 2 ns to 5 ns, which cut the Newton iterations of a trip run by 12%
-(34,501 to 30,322) and left the preamplifier output at every strobe within 30 uV. The trip
-row now takes six decisions, a 1 mV bracket.
+The largest step of the trip bench went from 2 ns to 5 ns, which cut the Newton iterations of a
+trip run by 12% (34,501 to 30,322) and left the preamplifier output at every strobe within
+30 uV. The trip row now takes six decisions, a 1 mV bracket. The supply figure moved from
+7.06 uA (first cut, estimated wire loads) to 8.27 uA, because the extracted divider's bottom
+plates carry 350 to 440 fF of wiring each where the estimate had 15 to 25 fF.
 
-## Attempts that failed
+## Attempts
 
 1. A charge tolerance of 1e-15 C with a 5 ns step cut a trip run's iterations by 38%, but 3 of
    the first 66 trip runs and one step run stalled (charge-tolerance-stalls note).
-2. A truncation factor of 20 on top of it moved one trip point by 11 mV, and a truncation
-   factor of 20 alone, though right on the one run tried, was not taken without a population
-   of runs to show that it cannot stall.
-3. The sign-off with every lever that held, measured in CI: BUDGET_FIGURE.
+2. A truncation factor of 20 together with 1e-15 C moved one trip point by 11 mV. A truncation
+   factor of 20 alone gave the same decisions on the one run tried, but was not taken without a
+   population of runs to show that it cannot stall.
+3. A 5 ns step in every bench, with 1e-16 C: the CI run of commit b3cd1aa took 290 CPU minutes
+   (44.8 minutes on 8 cores), and one fall run stalled at ss_cold, so the whole-circuit benches
+   went back to 2 ns.
+
+The CI run of the commit named in the README, with every lever that held, is the best figure:
+the CI run of b4fad19 took 315 CPU minutes (18,924 s user and 81 s system for `signoff run
+signoff/baftrip.toml`, 48 minutes on 8 cores). The step bench has since gone back to a start in
+reset (released-state note), which adds about 90, so the sign-off now needs about 400.
 
 ## What would close it
 
 The whole-circuit benches (step 40 runs, ramp 6, function 3, fall 3, supply twice) simulate
-about 670 clocks of the whole circuit, which is two thirds of the total, and the counter is two
-thirds of each of those clocks. Simulating the counter as its synthesised logic in ngspice's
-event-driven simulator, bridged to DEC, PH1 and BOR, would bring a whole-circuit clock close to a
-core clock and the sign-off near 120 CPU minutes. The plan simulates the counter as transistors
-at every corner, so that change is the plan's to make, and the budget stays open until then.
+about 700 clocks of the whole circuit, and the counter is two thirds of each of those clocks.
+Simulating the counter as its synthesised logic in ngspice's event-driven simulator, bridged to
+DEC, PH1 and BOR, would bring a whole-circuit clock close to a core clock and those rows to about
+75 CPU minutes. The trip row's 120 core runs need about 80 on their own, so the sign-off would
+still need about 160. Closing it needs that change and a cheaper trip run as well, for example a
+truncation factor above 7 once a population of runs shows that it does not stall. The plan
+simulates the counter as transistors at every corner, so that change is the plan's to make, and
+the budget stays open until then.
