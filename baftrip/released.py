@@ -1,8 +1,7 @@
 """Initial conditions that start the synthesised deglitch counter released, with a count of zero.
 
-The step and supply benches start from this state instead of waiting eight clocks for a release
-after reset. Their measurements still check that BOR is low and that a valid high decision was
-made before they act, which proves the state.
+The supply bench starts from this state instead of waiting eight clocks for a release after
+reset. Its measurement still checks that BOR stays low through the run, which proves the state.
 """
 
 import argparse
