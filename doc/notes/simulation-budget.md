@@ -46,6 +46,31 @@ the CI run of b4fad19 took 315 CPU minutes (18,924 s user and 81 s system for `s
 signoff/baftrip.toml`, 48 minutes on 8 cores). The step bench has since gone back to a start in
 reset (released-state note), which adds about 90, so the sign-off now needs about 400.
 
+## Where a trip run's time goes, extracted against schematic
+
+One trip run at tt without mismatch on commit 810d8d7, three runs sharing 8 cores, each timed with
+`/usr/bin/time -v signoff sim signoff/baftrip.toml trip --corner tt --samples 0 -j 1`:
+
+| Blocks | CPU time | Trip point |
+| --- | --- | --- |
+| divider, preamplifier and latch extracted | 44.0 s | 1.07949 V |
+| every block schematic (`--schematic`) | 44.8 s | 1.08049 V |
+
+The extracted run had 8,483 time points in 6.2 clocks, 2,150 of them rejected, and 26,051
+Newton iterations. Loading the devices took 38.6 s of the 43.0 s of analysis, factoring 1.8 s
+and solving 0.5 s. The extraction's 200 wiring capacitors therefore cost nothing measurable, and
+the time is set by the MOS model evaluations and the number of time points.
+
+## Why the step row alone needs about 150
+
+A step run starts in reset, waits for eight high decisions (8.2 us), steps at the worst phase
+(8.905 us) and runs until BOR asserts, about 11.3 clocks in all. A whole-circuit clock costs 18
+to 21 CPU s (a supply run at tt on 810d8d7 took 452 CPU s for 21.6 clocks, at 8.27 uA), so the
+40 samples cost 40 x 11.3 x 20 s, about 150 CPU minutes, before any other row runs. With the
+counter simulated as the kit's transistors the budget cannot hold, whatever the other benches
+do. The counter as event-driven logic (about 7 CPU s a clock) with a released start proven by
+its digital state would bring the step row to about 20 minutes.
+
 ## What would close it
 
 The whole-circuit benches (step 40 runs, ramp 6, function 3, fall 3, supply twice) simulate
