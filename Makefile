@@ -10,7 +10,7 @@ RTL = rtl/bor_deglitch.sv
 GDS = build/layout/bor_divider.gds build/layout/bor_preamp.gds build/layout/bor_latch.gds
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all layout sim rtl test pytest signoff clean trip-compare step-phase crossings
+.PHONY: all layout sim rtl flow test pytest signoff clean trip-compare step-phase crossings
 
 all: build/bor_deglitch.sp build/bor_deglitch_released.ic layout
 
@@ -35,6 +35,10 @@ sim: all
 
 rtl: all
 	bash scripts/run_rtl_bench.sh
+
+# Deglitch counter through the kit's OpenROAD flow
+flow:
+	bash flow/run_flow.sh
 
 pytest: all
 	$(PYTHON) -m pytest -q tests
