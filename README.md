@@ -59,7 +59,7 @@ use 40 fixed-seed samples at each listed corner.
 | logic_bench | 0 mismatches | 0 | RTL and gates | met |
 | logic_reset | 0 unknowns | 0 | RTL and gates | met |
 | model_ramp_release, model_agreement | at least 1.05 V, within 3 mV | none | | pending, model not built |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | none | | pending, flow not run |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | 0, 989.09 ns, 0.09 ns | slow and fast Liberty, 5% derate | met in `signoff sim` of the flow bench on a fresh clone of the commit that added it, not yet in a CI run |
 
 The trip point averages 1.0802 V at tt and ss_cold and 1.0793 V at ff_hot, with a sigma of 1.6 to 2.0 mV. The trip point is found by bisection of a held rail to a 1 mV bracket, and on three
 samples at each corner it agrees with the old 1 mV/us ramp within that resolution (see the
@@ -78,8 +78,9 @@ waits for the release at about 8.2 us, as before, with the step at the same phas
 added it: 2.280 to 2.291 clocks, every sample with a figure. That change adds about 90 CPU
 minutes to the sign-off.
 
-The open items are listed in `signoff/pending`: the model and its fault, the counter's OpenROAD
-flow, and the simulation budget.
+The counter goes through the kit's stock OpenROAD flow (`make flow`) on a 110 x 110 um die, and
+the flow's own reports give no violation and the slacks above (see the counter-flow note). The
+open items are listed in `signoff/pending`: the model and its fault, and the simulation budget.
 
 ## Layout
 
