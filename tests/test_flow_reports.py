@@ -9,6 +9,15 @@ import flow_figures  # noqa: E402
 CASES = Path(__file__).parent / "cases" / "flow"
 
 
+# 6_finish.rpt of the flow run made by flow/run_flow.sh on commit d89fd48, copied unchanged
+KNOWN = (CASES / "finish_known.rpt").read_text()
+
+
+def edited(text, old, new):
+    assert text.count(old) == 1
+    return text.replace(old, new)
+
+
 def slacks(name):
     return flow_figures.worst_slacks((CASES / name).read_text(), name)
 
@@ -18,8 +27,10 @@ def test_known_report():
 
 
 def test_worst_hold_in_either_order():
-    # violating path ahead of the met one here, behind it in the known report
-    assert slacks("finish_hold_first.rpt") == (989.09, -0.20)
+    # worst path first here, last in the known report
+    text = edited(KNOWN, "\n                                  9.95   slack (MET)\n",
+                  "\n                                 -0.20   slack (VIOLATED)\n")
+    assert flow_figures.worst_slacks(text) == (989.09, -0.20)
 
 
 def test_worst_setup_in_either_order():
@@ -37,8 +48,9 @@ def test_missing_report(tmp_path):
 
 
 def test_garbled_report():
+    text = edited(KNOWN, "worst slack max 989.09", "worst slack max 989,09")
     with pytest.raises(flow_figures.ReportError):
-        slacks("finish_garbled.rpt")
+        flow_figures.worst_slacks(text)
 
 
 def test_route_count_takes_last_iteration():

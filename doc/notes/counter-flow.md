@@ -20,7 +20,7 @@ The die is far larger than four flip-flops need, because the stock power grid se
 
 ## Figures
 
-Measured with the command below (115 CPU seconds, user 94.9 and system 20.1) with `/usr/bin/time -v signoff sim signoff/baftrip.toml flow --out build/signoff/flow_check`:
+The figures come from `/usr/bin/time -v signoff sim signoff/baftrip.toml flow` on commit d89fd48, which took 115 CPU s (94.9 s user and 20.1 s system). The same bench in a fresh clone with HOME empty gave the same figures in 102 CPU s.
 
 | Figure | Value | Source |
 | --- | --- | --- |
