@@ -36,8 +36,9 @@ first release follows eight high decisions after it.
 
 ## Results
 
-All figures below come from the CI run of commit b4fad19 (step_assert from a rerun of its 40 samples on the next commit, see below) in a fresh clone on this machine
-(`bash .ci/run` with an empty HOME, 2026-12-22, 8 cores), which ended SIGNOFF OPEN. The divider,
+All figures below come from the CI run of commit 2c78c90 in a fresh clone on this machine
+(`bash .ci/run` with an empty HOME, 2026-12-22, 8 cores), which ended SIGNOFF OPEN. Every
+transistor figure is the same as in the earlier CI run of b4fad19. The divider,
 preamplifier and latch are simulated from their capacitance extractions. The bias, clock
 generator and counter are not drawn and run as schematics (the counter as the kit's cell
 netlists), which is why signoff prints "on the schematic" for every transistor row. Mismatch rows
@@ -59,7 +60,7 @@ use 40 fixed-seed samples at each listed corner.
 | logic_bench | 0 mismatches | 0 | RTL and gates | met |
 | logic_reset | 0 unknowns | 0 | RTL and gates | met |
 | model_ramp_release, model_agreement | at least 1.05 V, within 3 mV | none | | pending, model not built |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | 0, 989.09 ns, 0.09 ns | slow and fast Liberty, 5% derate | met in `signoff sim` of the flow bench on a fresh clone of the commit that added it, not yet in a CI run |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | 0, 989.09 ns, 0.09 ns | slow and fast Liberty, 5% derate | met |
 
 The trip point averages 1.0802 V at tt and ss_cold and 1.0793 V at ff_hot, with a sigma of 1.6 to 2.0 mV. The trip point is found by bisection of a held rail to a 1 mV bracket, and on three
 samples at each corner it agrees with the old 1 mV/us ramp within that resolution (see the
@@ -155,11 +156,12 @@ PDK come with the machine image.
 
 ## Simulation cost
 
-The same CI run spent 315 CPU minutes (user plus system time from `/usr/bin/time -v`) in
-`signoff run signoff/baftrip.toml`, faults included, and took 48 minutes of wall time on
-8 cores. The three block configurations took under a minute each. The limit is 150 CPU minutes,
-so that a CI machine with two cores finishes within its 120 minutes. The run is about twice
-over it, and the budget stays on the pending list.
+The same CI run spent 364 CPU minutes (21,731 s user and 82 s system from `/usr/bin/time -v`) in
+`signoff run signoff/baftrip.toml`, faults and the counter's flow included, and took 52 minutes
+of wall time on 8 cores. The three block configurations took under a minute each. The limit is
+150 CPU minutes, so that a CI machine with two cores finishes within its 120 minutes. The run is
+about two and a half times over it, and the budget stays on the pending list. The split by bench
+below is from the CI run of b4fad19, before the step bench went back to a start in reset.
 
 | Bench | Runs | CPU minutes | Clocks a run |
 | --- | --- | --- | --- |

@@ -44,7 +44,8 @@ plates carry 350 to 440 fF of wiring each where the estimate had 15 to 25 fF.
 The CI run of the commit named in the README, with every lever that held, is the best figure:
 the CI run of b4fad19 took 315 CPU minutes (18,924 s user and 81 s system for `signoff run
 signoff/baftrip.toml`, 48 minutes on 8 cores). The step bench has since gone back to a start in
-reset (released-state note), which adds about 90, so the sign-off now needs about 400.
+reset (released-state note). The CI run of 2c78c90, with that bench and the counter's flow,
+took 364 CPU minutes (21,731 s user and 82 s system, 52 minutes on 8 cores).
 
 ## Where a trip run's time goes, extracted against schematic
 
