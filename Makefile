@@ -10,7 +10,7 @@ RTL = rtl/bor_deglitch.sv
 GDS = build/layout/bor_divider.gds build/layout/bor_preamp.gds build/layout/bor_latch.gds
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all layout sim rtl flow test pytest signoff clean trip-compare step-phase crossings
+.PHONY: all layout pictures sim rtl flow test pytest signoff clean trip-compare step-phase crossings
 
 all: build/bor_deglitch.sp build/bor_deglitch_released.ic layout
 
@@ -27,6 +27,17 @@ build/bor_deglitch.sp: $(RTL) scripts/synth_deglitch.tcl
 
 build/bor_deglitch_released.ic: build/bor_deglitch.sp baftrip/released.py
 	$(PYTHON) -m baftrip.released $< $@
+
+# Layout pictures in doc/, drawn from the GDS
+PYTHON_EXE ?= python3
+COUNTER_GDS = build/flow/results/ihp-sg13g2/bor_deglitch/base/6_final.gds
+
+pictures: layout
+	for cell in divider preamp latch; do \
+	  $(PYTHON_EXE) scripts/layout_png.py build/layout/bor_$$cell.gds bor_$$cell doc/layout-$$cell.png; \
+	done
+	test -f $(COUNTER_GDS) || bash flow/run_flow.sh
+	$(PYTHON_EXE) scripts/layout_png.py $(COUNTER_GDS) bor_deglitch doc/layout-counter.png
 
 # Whole circuit at typical through a rail dip
 sim: all

@@ -14,7 +14,7 @@ except ImportError:
     import pya as lay
 
 WIDTH = 800
-HIDDEN = {14, 40, 51, 63}
+HIDDEN = {14, 40, 51, 63, 189}
 OUTLINED = {31}
 LAYER_PROPERTIES = os.path.join(
     os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp"

@@ -104,7 +104,7 @@ line, VDD or VREF in the extraction. Cb/Ca reads 2.1600 on XP and 2.1604 on XN a
 preamplifier's four input halves stand in one ABBA column with the tail units beside it, and the
 latch is a mirror image about its centre line. The design notes under `doc/notes/` (divider,
 preamplifier and latch layout) give the details. The pictures below are made from the built GDS
-by `scripts/layout_png.py`.
+by `scripts/layout_png.py` (`make pictures`).
 
 | Divider | Preamplifier | Latch |
 | --- | --- | --- |
@@ -112,6 +112,11 @@ by `scripts/layout_png.py`.
 
 The planted layout fault (one CaP unit's bottom plate drawn onto the CbP net) fails LVS in
 `signoff/divider.toml`.
+
+The counter is placed and routed by the flow. Its picture, like the three above, is made by
+`make pictures` from the GDS that `make flow` leaves in `build/flow/`.
+
+![routed counter](doc/layout-counter.png)
 
 ## Corner crossings
 
