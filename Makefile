@@ -10,7 +10,7 @@ RTL = rtl/bor_deglitch.sv
 GDS = build/layout/bor_divider.gds build/layout/bor_preamp.gds build/layout/bor_latch.gds
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all layout pictures sim rtl flow test pytest signoff clean trip-compare step-phase crossings
+.PHONY: all layout pictures sim sim-function rtl flow test pytest signoff clean trip-compare step-phase crossings
 
 all: build/bor_deglitch.sp build/bor_deglitch_released.ic layout
 
@@ -39,8 +39,12 @@ pictures: layout
 	test -f $(COUNTER_GDS) || bash flow/run_flow.sh
 	$(PYTHON_EXE) scripts/layout_png.py $(COUNTER_GDS) bor_deglitch doc/layout-counter.png
 
-# Whole circuit at typical through a rail dip
+# Trip point of the extracted core at typical, decision by decision (under a minute on one core)
 sim: all
+	bash scripts/sim_trip.sh
+
+# Whole circuit at typical through the function sequence (about 11 CPU minutes)
+sim-function: all
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
 	$(PYTHON) -m baftrip.events build/signoff/baftrip.sim.function/spec/function/tt/function.dat
 

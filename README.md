@@ -134,7 +134,8 @@ every failure stands in `signoff/pending`, which `make test` prints at the end.
 | Command | What it does |
 | --- | --- |
 | `make` | Synthesises the deglitch counter onto sg13g2_stdcell, writes `build/bor_deglitch.sp` and the counter's released state, and draws the divider, preamplifier and latch into `build/layout/` |
-| `make sim` | Runs the whole circuit at typical through a rail dip and prints when BOR asserts and releases |
+| `make sim` | Finds the trip point of the core at typical by bisection of a held rail and prints each decision as it is made (about 20 CPU s) |
+| `make sim-function` | Runs the whole circuit at typical through the function sequence and prints when BOR asserts and releases (about 11 CPU minutes) |
 | `make rtl` | Runs the counter's testbench on the RTL and on the synthesised gates in Icarus |
 | `make test` | Runs the pytest suite and the whole sign-off: `signoff run` on the divider, preamplifier and latch configurations and on `signoff/baftrip.toml`, each under `/usr/bin/time -v` |
 | `make trip-compare` | Outside CI: the trip point by bisection and by a 1 mV/us ramp on three samples at each corner |
