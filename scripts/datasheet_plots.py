@@ -130,6 +130,37 @@ def function_plot(run, run_name, out):
     save(figure, out / "datasheet-function.png", run_name)
 
 
+# Phases and BOR around the glitch of the function sequence
+
+def phase_plot(run, run_name, out):
+    waves, events = waves_of(single_folder(run, "function", "tt"), "function")
+    # The deck's glitch window opens as the glitch begins
+    start = events["glitch"][0][0]
+    first, last = start - 1.0e-6, start + 2.6e-6
+    window = (waves.time >= first) & (waves.time <= last)
+    time = waves.time[window] * 1e6
+    traces = [("rail", "vdd"), ("PH1", "ph1"), ("PH1E", "ph1e"), ("STROBE", "strobe"),
+              ("DEC", "dec"), ("BOR", "bor")]
+    figure, axes = plt.subplots(len(traces), 1, figsize=(6.4, 4.4), sharex=True)
+    for axis, (label, name) in zip(axes, traces):
+        axis.plot(time, waves[name][window], color="black", linewidth=1)
+        axis.set_ylabel(label, fontsize=8, rotation=0, ha="right", va="center")
+        if name == "vdd":
+            axis.set_ylim(0.85, 1.25)
+            axis.set_yticks([0.9, 1.2], ["0.9", "1.2"], fontsize=7)
+        else:
+            axis.set_ylim(-0.1, 1.35)
+            axis.set_yticks([])
+    for when in crossings(waves, "ph1e", rising=False):
+        if first <= when <= last:
+            for axis in axes:
+                axis.axvline(when * 1e6, color="tab:red", linestyle=":", linewidth=0.8)
+    axes[-1].set_xlabel("time (us), sampling instants dotted")
+    axes[0].set_title("A 0.4 us glitch to 0.90 V across one sampling instant, tt", fontsize=10)
+    figure.tight_layout()
+    save(figure, out / "datasheet-phases.png", run_name)
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 3:
@@ -141,6 +172,7 @@ def main(argv=None):
         trip_histogram(run, run_name, out)
         decision_plot(run, run_name, out)
         function_plot(run, run_name, out)
+        phase_plot(run, run_name, out)
     except WaveformError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

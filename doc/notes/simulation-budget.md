@@ -72,6 +72,33 @@ counter simulated as the kit's transistors the budget cannot hold, whatever the 
 do. The counter as event-driven logic (about 7 CPU s a clock) with a released start proven by
 its digital state would bring the step row to about 20 minutes.
 
+## The same sign-off on a faster machine
+
+`/usr/bin/time -v signoff run signoff/baftrip.toml -j 3` on commit e4cc172, in a clone on the
+machine of 2026-12-22 evening while other simulations shared it, gave every figure of the CI run
+of 2c78c90 unchanged and took 10,917 s user and 58 s system, **183 CPU minutes**, in 64 minutes
+of wall time. One trip run at tt, repeated alone on one thread from its run folder, took 17.8 s
+there, against 44 s on the machine of the earlier runs, so the same work costs about 2.4 times
+fewer CPU seconds on this machine. The CPU figure of a run therefore depends on the machine it
+lands on by that much, and a margin is needed below 150 on any one machine.
+
+The run's split by bench, summed from the start and end times of each run folder (with three
+jobs on eight cores the wall time of a run is its CPU time within a few percent):
+
+| Bench | Runs | CPU minutes |
+| --- | --- | --- |
+| step | 40 | 73 |
+| ramp | 6 | 37 |
+| trip | 120 | 35 |
+| function | 3 | 19 |
+| fall | 3 | 12 |
+| supply | 1 | 3 |
+| faults (supply with the bias fault, counter testbench) | 2 | 3.5 |
+| flow, rtl, stability, startup, noise | 13 | about 1 |
+
+The step row is the largest, and the whole-circuit benches (step, ramp, function, fall,
+supply) are 144 of the 183 minutes.
+
 ## What would close it
 
 The whole-circuit benches (step 40 runs, ramp 6, function 3, fall 3, supply twice) simulate
