@@ -1,0 +1,267 @@
+"""Known-answer tests of the behavioural model and of the divider read from a netlist."""
+
+import dataclasses
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from baftrip import model
+from baftrip.netlist_caps import NetlistError, input_wiring, read_divider, read_file
+
+CASES = Path(__file__).parent / "cases" / "model"
+UNIT = {(3e-6, 3e-6): 10e-15}
+
+
+@pytest.fixture
+def parameters():
+    return model.load_parameters(CASES / "parameters.json")
+
+
+def quiet(parameters, **changes):
+    """A die with no mismatch and no noise, as the nominal die of a corner."""
+    values = dict(preamp_offset_sigma=0.0, latch_offset_sigma=0.0, injection_charge_sigma=0.0, unit_sigma=0.0,
+                  sampled_noise=0.0, decision_noise=0.0)
+    values.update(changes)
+    return dataclasses.replace(parameters, **values)
+
+
+# Offset storage, the specification's vector
+
+def test_five_millivolts_at_gain_ten_leave_fifty_at_the_output_without_storage():
+    assert model.output_offset_without_storage(5e-3, 10) == pytest.approx(50e-3, rel=1e-12)
+
+
+def test_five_millivolts_at_gain_ten_leave_five_elevenths_after_storage():
+    assert model.preamp_residue(5e-3, 10) == pytest.approx(5e-3 / 11, rel=1e-12)
+    assert model.preamp_residue(-5e-3, 10) == pytest.approx(-5e-3 / 11, rel=1e-12)
+
+
+# Each term
+
+def test_divider_step_changes_sign_at_the_ratio():
+    assert model.divider_step(25, 54, 100, 0.5, 1.08, 1.08) == pytest.approx(0.0, abs=1e-15)
+    assert model.divider_step(25, 54, 100, 0.5, 1.2, 1.2) == pytest.approx(-0.06)
+    assert model.divider_step(25, 54, 100, 0.5, 1.0, 1.2) == pytest.approx(-0.01)
+    assert model.divider_step(25, 54, 100, 0.5, 1.0, 1.0) == pytest.approx(+0.04)
+
+
+def test_rail_gain_and_ideal_trip():
+    assert model.rail_gain(25, 100) == pytest.approx(0.5)
+    assert model.ideal_trip(25, 54, 0.5) == pytest.approx(1.08)
+    assert model.ideal_trip(26, 54, 0.5) == pytest.approx(1.0384615)
+
+
+def test_latch_offset_is_divided_by_the_gain_alone():
+    assert model.latch_referred(8e-3, 8) == pytest.approx(1e-3)
+
+
+def test_charge_injection_is_charge_over_ct():
+    assert model.charge_injection(1e-15, 1e-12) == pytest.approx(1e-3)
+    assert model.charge_injection(-2e-15, 1e-12) == pytest.approx(-2e-3)
+
+
+def test_bank_mismatch_falls_with_the_root_of_the_units():
+    assert model.bank_mismatch(25, 0.01 / 3) == pytest.approx(0.01 / 15)
+    assert model.bank_mismatch(100, 0.01) == pytest.approx(0.001)
+
+
+def test_kit_unit_mismatch_is_one_percent_micron_over_the_side():
+    assert model.kit_unit_mismatch(CASES / "capacitors_mismatch.lib", (3e-6, 3e-6)) == pytest.approx(0.01 / 3)
+    assert model.kit_unit_mismatch(CASES / "capacitors_mismatch.lib", (4e-6, 1e-6)) == pytest.approx(0.005)
+
+
+def test_kit_unit_mismatch_fails_without_its_line(tmp_path):
+    empty = tmp_path / "capacitors.lib"
+    empty.write_text("* no mismatch here\n")
+    with pytest.raises(model.ParameterError, match="cap_carea_mm"):
+        model.kit_unit_mismatch(empty, (3e-6, 3e-6))
+    with pytest.raises(model.ParameterError, match="missing"):
+        model.kit_unit_mismatch(tmp_path / "none.lib", (3e-6, 3e-6))
+
+
+def test_kt_over_c_on_both_plates():
+    assert model.kt_over_c(1e-12, 300) == pytest.approx(math.sqrt(2 * 1.380649e-23 * 300 / 1e-12))
+    assert model.kt_over_c(1e-12, 300) == pytest.approx(91.0e-6, rel=2e-3)
+    assert model.kt_over_c(4e-12, 300, excess=2) == pytest.approx(model.kt_over_c(1e-12, 300))
+
+
+def test_latch_noise_is_divided_by_the_gain():
+    assert model.latch_noise(0.8e-3, 8) == pytest.approx(0.1e-3)
+
+
+def test_vref_leakage_lowers_the_reference():
+    assert model.vref_leakage(30e-9, 10e3) == pytest.approx(-0.3e-3)
+
+
+def test_leakage_moves_the_trip_by_the_ratio(parameters):
+    base = quiet(parameters)
+    leaking = quiet(parameters, leakage_current=30e-9)
+    shift = model.static_trip(leaking, model.nominal_die(leaking))[0] - model.static_trip(base, model.nominal_die(base))[0]
+    assert shift == pytest.approx(-0.3e-3 * 2.16, rel=1e-6)
+
+
+def test_systematic_shift_from_the_residual():
+    assert model.systematic_shift(0.0, 8, 0.5, 1.08, 0.5, 2.16) == pytest.approx(0.0, abs=1e-15)
+    # A good margin of 8 mV at the latch is 1 mV at the top plates and puts the trip 2 mV lower
+    assert model.systematic_shift(8e-3, 8, 0.5, 1.08, 0.5, 2.16) == pytest.approx(-2e-3)
+    assert model.systematic_shift(-8e-3, 8, 0.5, 1.08, 0.5, 2.16) == pytest.approx(+2e-3)
+    assert model.systematic_shift(0.0, 8, 0.5, 1.08, 0.5, 2.162) == pytest.approx(-1e-3)
+
+
+def test_systematic_term_moves_the_nominal_trip(parameters):
+    shifted = quiet(parameters, systematic=1.5e-3)
+    assert model.static_trip(shifted, model.nominal_die(shifted))[0] == pytest.approx(1.0815)
+
+
+def test_decision_is_good_above_the_trip_and_bad_below(parameters):
+    die = model.nominal_die(quiet(parameters))
+    quiet_parameters = quiet(parameters)
+    assert model.decide(quiet_parameters, die, 1.081, 1.081, 0.0)[0]
+    assert not model.decide(quiet_parameters, die, 1.079, 1.079, 0.0)[0]
+    # The decision weighs the mean of the rail at the sampling instant and at the strobe
+    assert model.decide(quiet_parameters, die, 1.0785, 1.0825, 0.0)[0]
+    assert not model.decide(quiet_parameters, die, 1.0825, 1.0765, 0.0)[0]
+
+
+def test_random_offsets_reach_the_rail_through_gain_and_storage(parameters):
+    only_preamp = quiet(parameters, preamp_offset_sigma=9e-3)
+    only_latch = quiet(parameters, latch_offset_sigma=8e-3)
+    gain = model.rail_gain(parameters.ca, parameters.ct)
+    for case, expected in ((only_preamp, 9e-3 / 9 / gain), (only_latch, 8e-3 / 8 / gain)):
+        trips = model.static_trip(case, model.draw_dies(case, 40000, np.random.default_rng(5)))
+        assert np.std(trips) == pytest.approx(expected, rel=0.02)
+
+
+# Counter and ramps
+
+def test_counter_asserts_on_two_lows_and_releases_on_eight_highs():
+    counter = model.Counter(1)
+    counter.reset()
+    sequence = [True] * 7 + [False] + [True] * 8 + [False, True, False, False]
+    states = []
+    for good in sequence:
+        counter.clock(np.array([good]))
+        states.append(bool(counter.bor[0]))
+    expected = [True] * 15 + [False, False, False, False, True]
+    assert states == expected
+
+
+def test_reset_asserts_and_clears_the_count():
+    counter = model.Counter(1)
+    for good in [True] * 8:
+        counter.clock(np.array([good]))
+    assert not counter.bor[0]
+    counter.clock(np.array([False]))
+    counter.reset()
+    assert counter.bor[0] and counter.run[0] == 0
+
+
+def release_on_ramp(parameters, ca_units_on_one_side):
+    die_parameters = quiet(parameters, ca=parameters.ca * ca_units_on_one_side / 25)
+    released, _ = model.run_ramp(die_parameters, model.nominal_die(die_parameters),
+                                 model.ramp(model.RAIL_LOW, model.RAIL_HIGH), np.random.default_rng(1),
+                                 model.ramp_clocks())
+    return float(released[0]), float(model.static_trip(die_parameters, model.nominal_die(die_parameters))[0])
+
+
+def test_ramp_releases_above_the_limit_for_a_good_die_and_below_for_27_units(parameters):
+    misses = []
+    good_release, good_trip = release_on_ramp(parameters, 25)
+    low_release, low_trip = release_on_ramp(parameters, 26)
+    if abs(good_trip - 1.080) > 1e-6:
+        misses.append(f"good die trips at {good_trip:.6f} V, not 1.080 V")
+    if abs(low_trip - 1.0385) > 0.5e-3:
+        misses.append(f"die with 27 CaP units trips at {low_trip:.6f} V, not 1.039 V")
+    if not good_release > 1.05:
+        misses.append(f"good die released at {good_release:.4f} V")
+    if not low_release < 1.05:
+        misses.append(f"die with 27 CaP units released at {low_release:.4f} V")
+    # Eight highs on 0.3 mV a clock, counted td after the strobe
+    for release, trip in ((good_release, good_trip), (low_release, low_trip)):
+        if not trip < release < trip + 3.5e-3:
+            misses.append(f"release {release:.4f} V is not within 3.5 mV above the trip {trip:.4f} V")
+    assert not misses, "\n".join(misses)
+
+
+def test_falling_ramp_releases_first_and_asserts_after_two_lows(parameters):
+    die_parameters = quiet(parameters)
+    released, asserted = model.run_ramp(die_parameters, model.nominal_die(die_parameters),
+                                        model.ramp(model.RAIL_HIGH, model.RAIL_LOW), np.random.default_rng(1),
+                                        model.ramp_clocks())
+    assert released[0] > 1.19
+    assert 1.080 - 1.0e-3 < asserted[0] < 1.080
+
+
+def test_traces_of_one_ramp(parameters):
+    trace = model.rising_ramp_traces(quiet(parameters))
+    assert len(trace["time"]) == model.ramp_clocks()
+    assert trace["bor"][0] and not trace["bor"][-1]
+    release = int(np.argmin(trace["bor"]))
+    assert all(trace["decision"][release - 7:release + 1])
+    assert not trace["decision"][release - 8]
+    assert trace["rail"][release] > 1.080
+
+
+def test_corner_figures_of_a_small_run(parameters):
+    figures = model.corner_figures(parameters, dies_count=400)
+    assert figures["trip_nominal_v"] == pytest.approx(1.080)
+    assert 1.075 < figures["trip_mean_v"] < 1.085
+    assert figures["release_min_v"] > 1.05
+    assert 0.9 < figures["yield"] <= 1.0
+
+
+# Parameters that must be refused
+
+@pytest.mark.parametrize("case, words", [
+    ("gain_nan.json", "gain is not finite"),
+    ("negative_ct.json", "ct must be positive"),
+    ("missing_latch_offset.json", "missing latch_offset_sigma"),
+    ("garbled_ca.json", "ca is not a number"),
+    ("truncated.json", "not JSON"),
+    ("none.json", "missing"),
+])
+def test_bad_parameters_fail_with_a_clear_error(case, words):
+    with pytest.raises(model.ParameterError, match=words):
+        model.load_parameters(CASES / case)
+
+
+def test_a_negative_sigma_fails(parameters):
+    with pytest.raises(model.ParameterError, match="latch_offset_sigma must not be negative"):
+        model.check_parameters(dataclasses.replace(parameters, latch_offset_sigma=-1e-3))
+
+
+def test_figures_refuse_bad_parameters(parameters):
+    with pytest.raises(model.ParameterError, match="gain"):
+        model.corner_figures(dataclasses.replace(parameters, gain=float("nan")), dies_count=10)
+
+
+# Divider read from a netlist
+
+def test_divider_capacitances_from_a_small_netlist():
+    text = read_file(CASES / "divider_small.sp")
+    divider = read_divider(text, UNIT, input_wiring(text))
+    assert divider.ca == pytest.approx(21e-15)
+    assert divider.cb == pytest.approx(43e-15)
+    assert divider.ct == pytest.approx(90e-15)
+    assert (divider.ca_units, divider.cb_units) == (4, 8)
+    assert divider.ca_unit_part == pytest.approx(20e-15)
+    assert divider.sides["p"]["bottom_a"] == "bap" and divider.sides["n"]["bottom_b"] == "bbn"
+
+
+@pytest.mark.parametrize("case, words", [
+    ("divider_negative.sp", "not physical"),
+    ("divider_garbled.sp", "not a number"),
+    ("divider_no_ca_on_xn.sp", "no Ca or Cb bank"),
+    ("none.sp", "missing"),
+])
+def test_bad_divider_netlists_fail(case, words):
+    with pytest.raises(NetlistError, match=words):
+        text = read_file(CASES / case)
+        read_divider(text, UNIT, input_wiring(text))
+
+
+def test_a_unit_without_its_capacitance_fails():
+    with pytest.raises(NetlistError, match="no unit capacitance"):
+        read_divider(read_file(CASES / "divider_small.sp"), {(2e-6, 2e-6): 5e-15})
