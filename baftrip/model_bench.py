@@ -22,7 +22,8 @@ LATCH_GROUP = 4
 LATCH_MISMATCH_SEEDS = range(21, 31)
 LATCH_STEPS = 8
 LATCH_SPAN = 0.04
-TRIP_DECISIONS = 8
+TRIP_LOW, TRIP_HIGH = 0.984, 1.176
+TRIP_DECISIONS = 10
 
 OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
 
@@ -442,7 +443,8 @@ def kit_capacitor_library():
 
 def transistor_trip(folder, header, netlist):
     core = ROOT / "netlist" / "bor_core.sp"
-    text = trip_deck(head("Baftrip model comparison trip", header, netlist, [core]), 1.048, 1.112, TRIP_DECISIONS)
+    text = trip_deck(head("Baftrip model comparison trip", header, netlist, [core]), TRIP_LOW, TRIP_HIGH,
+                     TRIP_DECISIONS)
     run_deck(folder, "trip", text)
     waves = measure.read_waves(folder / "trip.dat", measure.DECISION_SIGNALS)
     trip, why = measure.bisection_trip(measure.decisions(waves), resolution=0.3e-3)
@@ -468,8 +470,7 @@ def main():
         parameters, checks = corner_parameters(folder, header, netlist, vref, temperature)
         model.check_parameters(parameters)
         results = model.corner_figures(parameters)
-        trip = transistor_trip(folder, header, netlist) if corner == "tt" else None
-    except (BenchError, NetlistError, model.ParameterError, measure.WaveformError) as error:
+    except (BenchError, NetlistError, model.ParameterError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
 
@@ -480,11 +481,23 @@ def main():
     print("# checks of the block simulations")
     for name, value in checks.items():
         print(f"#   {name} {value:.6g}")
-
+    print("# model figures")
+    for name, value in results.items():
+        print(f"#   {name} {value:.6g}")
     release = results["release_min_v"]
     if not math.isfinite(release) or not math.isfinite(results["assert_min_v"]):
         print("error: a die never released or never asserted BOR on its 1 ms ramps", file=sys.stderr)
         return 2
+
+    # Transistor comparison at typical
+    trip = None
+    if corner == "tt":
+        try:
+            trip = transistor_trip(folder, header, netlist)
+        except (BenchError, measure.WaveformError) as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 2
+
     for name in ("trip_nominal_v", "trip_mean_v", "trip_sigma_mv", "trip_low_3sigma_v", "trip_high_3sigma_v",
                  "release_mean_v", "assert_min_v", "assert_mean_v", "assert_max_v", "noise_sigma_mv",
                  "rail_gain"):
