@@ -16,7 +16,7 @@ from baftrip.netlist_caps import NetlistError, input_wiring, read_divider, read_
 ROOT = Path(__file__).resolve().parent.parent
 RAIL_AT_TRIP = 1.080
 VREF_SOURCE_OHMS = 10e3
-PREAMP_SAMPLES = 80
+PREAMP_SAMPLES = 100
 PREAMP_MISMATCH_SEED = 11
 LATCH_GROUP = 4
 LATCH_MISMATCH_SEEDS = range(21, 31)
@@ -153,9 +153,11 @@ meas tran in_high avg input from=1.3u to=1.4u
 meas tran out_low avg output from=0.9u to=1.0u
 meas tran out_high avg output from=1.3u to=1.4u
 meas tran out_cm avg common from=0.9u to=1.4u
+meas tran nbias avg v(nbias) from=0.9u to=1.4u
 let gain = (out_high-out_low)/(in_high-in_low)
 echo result gain $&gain
 echo result out_cm $&out_cm
+echo result nbias $&nbias
 .endc
 .end
 """
@@ -259,17 +261,24 @@ echo result sampling $&sampling
 """
 
 
-def preamp_mc_deck(head_text, rail, ct, count):
-    lines = [head_text, f"vsupply vdd 0 {rail}",
-             "xbias vdd 0 nbias bias_ok bor_bias", "xwirebias nbias 0 cparasitic c=5f",
-             "xokload bias_ok 0 cparasitic c=3f",
+def preamp_mc_deck(head_text, rail, ct, nbias, common, count):
+    """Copies of the preamplifier through offset storage and the opening of its switches.
+
+    NBIAS is held at the level that the bias block gives at the corner. With the bias block in
+    the deck, its operating point needed source stepping, which cost more than the transient.
+    """
+    lines = [head_text, f"vsupply vdd 0 {rail}", f"vbias nbias 0 {nbias}",
              f"vph1e ph1esource 0 pwl(0 {rail} 400n {rail} 401n 0)", "rph1e ph1esource ph1e 1k",
              f"vph1eb ph1ebsource 0 pwl(0 0 400n 0 401n {rail})", "rph1eb ph1ebsource ph1eb 1k", ""]
+    nodes = []
     for index in range(count):
         lines += [f"xpre{index} vdd 0 nbias inp{index} inn{index} outp{index} outn{index} ph1e ph1eb bor_preamp",
                   f"ctopp{index} inp{index} 0 {ct:.6e}", f"ctopn{index} inn{index} 0 {ct:.6e}",
                   f"xlatchp{index} outp{index} 0 cparasitic c=4f", f"xlatchn{index} outn{index} 0 cparasitic c=4f"]
-    lines += [".control", "tran 1n 600n"]
+        nodes += [f"inp{index}", f"inn{index}", f"outp{index}", f"outn{index}"]
+    lines.append(".nodeset " + " ".join(f"v({node})={common:.4f}" for node in nodes))
+    saved = " ".join(node for node in nodes if node.startswith("in"))
+    lines += [".control", f"save {saved}", "tran 5n 600n"]
     for index in range(count):
         lines += [f"let input = v(inp{index})-v(inn{index})",
                   f"meas tran stored{index} find input at=395n",
@@ -383,7 +392,7 @@ def corner_parameters(folder, header, netlist, vref, temperature):
 
     preamp = run_deck(folder, "preamp", plain + PREAMP_DECK.format(
         rail=RAIL_AT_TRIP, ct=f"{divider.ct:.6e}", minus_half=-1e-3, plus_half=1e-3))
-    gain, out_cm = need(preamp, ["gain", "out_cm"], "preamp")
+    gain, out_cm, nbias = need(preamp, ["gain", "out_cm", "nbias"], "preamp")
 
     noise = run_deck(folder, "noise", plain + NOISE_DECK.format(rail=RAIL_AT_TRIP, vref=vref))
     leak_ph1, leak_ph2, sampled, decision = need(noise, ["leak_ph1", "leak_ph2", "sampled", "decision"], "noise")
@@ -399,7 +408,7 @@ def corner_parameters(folder, header, netlist, vref, temperature):
         return head("Baftrip model mismatch block", path, netlist)
 
     preamp_mc = run_deck(folder, "preamp_mc", preamp_mc_deck(varied(PREAMP_MISMATCH_SEED), RAIL_AT_TRIP,
-                                                             divider.ct, PREAMP_SAMPLES))
+                                                             divider.ct, nbias, out_cm, PREAMP_SAMPLES))
     stored = np.array(need(preamp_mc, [f"stored{index}" for index in range(PREAMP_SAMPLES)], "preamp_mc"))
     opened = np.array(need(preamp_mc, [f"opened{index}" for index in range(PREAMP_SAMPLES)], "preamp_mc"))
 
@@ -433,8 +442,8 @@ def corner_parameters(folder, header, netlist, vref, temperature):
         resolve_time=resolve, sampling_lead=sampling,
     ), {"residual_change": residual3 - residual2, "preamp_offset_mean": float(np.mean(preamp_offsets)),
         "latch_offset_mean": float(np.mean(latch_offsets)),
-        "injection_mean_v": float(np.mean(opened - stored)), "out_cm": out_cm, "leak_ph1": leak_ph1,
-        "leak_ph2": leak_ph2}
+        "injection_mean_v": float(np.mean(opened - stored)), "out_cm": out_cm, "nbias": nbias,
+        "leak_ph1": leak_ph1, "leak_ph2": leak_ph2}
 
 
 def kit_capacitor_library():

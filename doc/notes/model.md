@@ -1,0 +1,94 @@
+# Behavioural model
+
+The model in `baftrip/model.py` decides once a clock, as the comparator does. The divider puts
+
+    V(XP) - V(XN) = (2 Cb VREF - Ca (VDD1 + VDD2)) / CT
+
+on the top plates, where VDD1 is the rail when PH1E falls and VDD2 the rail at the strobe. A die
+judges the rail good when the negated step, less its own input error and a fresh noise sample,
+is positive. The input error of a die is the sum of the terms below, each referred to the top
+plates, so that it reaches the rail divided by the rail gain G = 2 Ca/CT. The decisions go
+through the counter's rule: two consecutive lows assert BOR, eight consecutive highs release it,
+and reset asserts it and clears the count.
+
+| Term | Function | Value for one die |
+| --- | --- | --- |
+| Preamplifier offset after storage | `preamp_residue` | Vos/(A+1) |
+| Latch offset | `latch_referred` | Vos,latch/A |
+| Charge injection | `charge_injection` | dQ/CT, dQ the charge mismatch of the two feedback switches |
+| Capacitor ratio | `bank_mismatch` | Ca and Cb each drawn with sigma(unit)/sqrt(units) |
+| VREF leakage | `vref_leakage` | VREF lowered by I R, with R the 10 kohm of the reference source |
+| Systematic shift | `systematic_shift` | fixed, from the run without mismatch below |
+| kT/C on CT | `kt_over_c` | sqrt(2 kT/CT) on the two plates, times the excess that .noise finds |
+| Latch noise | `latch_noise` | noise at the latch inputs during the decision, over A |
+
+The offsets, the ratio error and the systematic shift are drawn once for a die. The two noise
+terms are drawn again for every decision. The yield Monte Carlo takes 10,000 dies at each corner
+with the seed `YIELD_SEED` (1080), and every die then runs a rising ramp from 0.90 V to 1.20 V
+and a falling ramp from 1.20 V to 0.90 V, each in 1 ms and each from reset. The counter counts a
+decision at td after the strobe, and the release or assertion rail is read at that edge.
+`model.release_v` is the lowest release rail of all 10,000 rising ramps. For a datasheet plot,
+`rising_ramp_traces` returns the rail, the decision and BOR at each counting edge of the nominal
+die's rising ramp.
+
+## Where the parameters come from
+
+The command bench `model` in `signoff/baftrip.toml` (`python3 -m baftrip.model_bench`) makes its
+own block simulations at the corner, from the same header and cells as every other bench, and
+writes the parameters it found to `model_parameters.json` in its run folder. Every block runs
+with the rail at 1.080 V.
+
+| Parameter | Source |
+| --- | --- |
+| Ca, Cb, CT | The extracted `bor_divider` in `$SIGNOFF_NETLIST`: every cap_cmim unit at the value that an AC run of one unit gives at the corner, plus the extracted couplings. A bank is each top plate's capacitance to its own bottom plate less its coupling to the other side's bottom plate of the same kind. CT adds everything on the plate, the preamplifier's extracted input wiring and the XP to XN coupling counted twice. Bottom plates are told apart by their switches (to VDD for Ca, to VREF for Cb), not by name. |
+| Unit mismatch | The kit's cap_cmim mismatch line (1% um over the root of the area), read from its library, with the unit's size from the netlist |
+| A | Preamplifier with offset storage and a 2 mV differential step on each side of the stored point, biased by `bor_bias`, with CT on each input and the latch as its load |
+| Preamplifier offset | 80 copies of the extracted preamplifier in one transient with the kit's MOS and resistor mismatch (seed 11). The differential voltage stored on the plates at the end of offset storage is Vos A/(A+1). |
+| Charge injection | The same 80 copies: the change of the stored differential voltage as PH1E opens, times CT |
+| Latch offset | 40 extracted latches with the kit's mismatch, in ten decks of four (seeds 21 to 30). Each latch bisects its own offset over plus and minus 40 mV in eight strobes at the preamplifier's output common mode, to 0.3 mV. |
+| VREF leakage | Operating points of the divider in PH1 and in PH2, with the preamplifier and latch attached, as the current drawn from an ideal 0.500 V reference |
+| Noise | .noise of the divider and preamplifier in PH1 (the noise held on the plates, which sets the excess over kT/C) and in PH2 (the noise at the latch inputs) |
+| Systematic shift | `bor_core` held at exactly 1.080 V without mismatch and with VREF straight from its source, so that the leakage term is not counted twice. V(OUTN) - V(OUTP) 1 ns before the second and third strobes, divided by A and G, gives the shift. |
+| td and the sampling instant | The same run, from the clock generator's own edges |
+
+No parameter comes from the whole-core trip run. At typical only, the bench then bisects the
+held rail of `bor_core` as the trip bench does, over 0.984 to 1.176 V with ten decisions (a
+0.19 mV bracket), and prints `model.trip_error_mv`, the nominal die's trip point less that of
+the transistors.
+
+## Results
+
+All runs below were made on 2026-12-22 with
+`/usr/bin/time -v signoff sim signoff/baftrip.toml model --corner CORNER --out build/model-CORNER`
+on commit 1567186, while other sign-off runs shared the machine. CPU time is user plus system
+time of the whole command.
+
+RESULTS_TABLE
+
+The limits are the specification's: `model_ramp_release` at least 1.05 V at every corner, and
+`model_agreement` within 3 mV at typical. The yield counts dies whose static trip lies within
+1.060 to 1.100 V. The falling-ramp assertion is the rail at the counting edge of the second low
+decision.
+
+## The 27-unit fault
+
+`tests/faults/cap_units_27.patch` draws CaP with 27 units in the schematic and in the layout, by
+turning the spare place of row 4 and the left ring unit of row 0 into CaP units wired to the
+BAP line. `signoff run signoff/divider.toml --only lvs` on the patched copy passes, so LVS alone
+cannot see the slip. FAULT_RESULT
+
+Note that the systematic term assumes the preamplifier is linear between 1.080 V and the trip
+point. With the fault, the rail at 1.080 V lies 41 mV above the trip, the preamplifier output
+compresses, and the systematic term comes out about 7 mV too high, which is why the model's
+trip point sits above the transistors' in that case. For the design as built the rail at 1.080 V
+lies within 0.3 mV of the trip point at every corner.
+
+## Limits of the model
+
+- ngspice devices are silent in transient, so both noise terms are estimates from .noise. The
+  latch's own device noise is not simulated, and it reaches the input divided by A.
+- CT counts the extracted wiring of the preamplifier's inputs but not the gate capacitance of its
+  pair, so G is about 2% high and the random terms referred to the rail are about 2% low.
+- The latch offsets are bisected with each input driven through 1 kohm. The preamplifier's own
+  output impedance, and the kickback it sees, are covered by the systematic run instead.
+- 80 preamplifier and 40 latch samples give each sigma to about 8% and 11%.
