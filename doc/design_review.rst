@@ -24,7 +24,9 @@ the extracted layout, which row 14 now carries.
      - high
      - Plant 27 CaP units instead (trip 1.039 V, model release near 1.041 V), which fails the
        row at every corner.
-     - The model and its fault are not built yet. Both stand in ``signoff/pending``.
+     - The ``[[fault]]`` entry with ``tests/faults/cap_units_27.patch`` in
+       ``signoff/baftrip.toml``. On a patched copy the model released at 1.0419 V at tt (model
+       note).
    * - 2
      - The layout fault was aimed at LVS, but ``baftrip.toml`` is of kind models and runs no DRC,
        LVS or extraction, so the drawn blocks would never be judged.
@@ -65,7 +67,7 @@ the extracted layout, which row 14 now carries.
      - low
      - The model takes a systematic term from a run without mismatch at 1.080 V at each corner,
        and the systematic budget is 3 mV.
-     - ``model_agreement``, pending with the model.
+     - ``model_agreement``, +0.18 mV at tt (model note).
    * - 7
      - Off VREF switches leak at the fast corner and 85 C. Through the 10 kohm source this droops
        VREF by up to 0.6 mV, which nothing in the budget carried.
@@ -73,7 +75,8 @@ the extracted layout, which row 14 now carries.
      - The budget carries 0.5 mV for it. The VREF NMOS is 0.5 um long for drive at 0.90 V and
        leaks about 30 nA at ff and 85 C, which is the same in both phases and shifts the trip by
        about 0.6 mV.
-     - ``trip_spread`` at ff_hot.
+     - ``trip_spread`` at ff_hot, and the model's leakage term (43 nA, 0.93 mV of trip at
+       ff_hot).
    * - 8
      - The first whole sign-off took about 300 CPU minutes, 47 minutes on 8 cores. A CI machine
        with 2 cores would need about three hours against its limit of 120 minutes.

@@ -60,10 +60,47 @@ the transistors.
 
 All runs below were made on 2026-12-22 with
 `/usr/bin/time -v signoff sim signoff/baftrip.toml model --corner CORNER --out build/model-CORNER`
-on commit 1567186, while other sign-off runs shared the machine. CPU time is user plus system
+on commit 3351b17, while other sign-off runs shared the machine. CPU time is user plus system
 time of the whole command.
 
-RESULTS_TABLE
+| Figure | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- |
+| `model.release_v`, lowest release of 10,000 rising ramps | 1.0755 V | 1.0762 V | 1.0746 V |
+| Mean release rail | 1.0825 V | 1.0825 V | 1.0817 V |
+| Trip point of the nominal die | 1.08008 V | 1.08009 V | 1.07915 V |
+| Trip mean of 10,000 dies | 1.08009 V | 1.08010 V | 1.07917 V |
+| Trip sigma | 1.67 mV | 1.54 mV | 1.82 mV |
+| Trip mean minus and plus 3 sigma | 1.0751 to 1.0851 V | 1.0755 to 1.0847 V | 1.0737 to 1.0846 V |
+| Dies with their trip within 1.060 to 1.100 V | 10,000 of 10,000 | 10,000 of 10,000 | 10,000 of 10,000 |
+| Falling-ramp assertion, lowest, mean and highest | 1.0722, 1.0795, 1.0860 V | 1.0728, 1.0795, 1.0854 V | 1.0707, 1.0786, 1.0854 V |
+| Noise of one decision, referred to the rail | 0.27 mV | 0.19 mV | 0.43 mV |
+| Transistor trip point, `bor_core` without mismatch | 1.07989 V | not run | not run |
+| `model.trip_error_mv` | +0.18 mV | not run | not run |
+| CPU time of the bench | 109.7 s | 87.2 s | 83.7 s |
+
+The parameters behind them:
+
+| Parameter | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- |
+| Ca, Cb, CT | 406.3, 877.7, 1471.5 fF | 440.0, 950.4, 1577.9 fF | 372.6, 805.0, 1365.1 fF |
+| Cb/Ca | 2.16020 | 2.16018 | 2.16023 |
+| G | 0.552 | 0.558 | 0.546 |
+| A | 7.27 | 7.93 | 6.66 |
+| Preamplifier offset sigma | 1.42 mV | 1.39 mV | 1.45 mV |
+| Latch offset sigma | 6.11 mV | 6.14 mV | 6.10 mV |
+| Charge injection mismatch sigma | 11.1 aC | 13.7 aC | 9.5 aC |
+| Reference current of the off switches | 0.99 nA | below 0.01 pA | 43.2 nA |
+| Systematic shift | -0.002 mV | -0.004 mV | -0.028 mV |
+| Noise held on the plates, at the latch inputs | 0.104 mV, 0.80 mV | 0.090 mV, 0.47 mV | 0.116 mV, 1.34 mV |
+
+The latch offset over A G is the largest random term at every corner (1.5 to 1.7 mV at the
+rail), as in the trip budget. At ff_hot the off switches draw 43 nA through the reference's
+10 kohm, which lowers the trip point by 0.93 mV. That is all of the difference between ff_hot and
+the other corners. The transistors' trip sigma from the 40-sample trip_spread runs (1.6 to
+2.0 mV) lies close to the model's.
+
+The bench adds about 280 CPU s to the sign-off at the three corners, and its fault, which
+reruns the row at the three corners, about as much again.
 
 The limits are the specification's: `model_ramp_release` at least 1.05 V at every corner, and
 `model_agreement` within 3 mV at typical. The yield counts dies whose static trip lies within
@@ -75,7 +112,11 @@ decision.
 `tests/faults/cap_units_27.patch` draws CaP with 27 units in the schematic and in the layout, by
 turning the spare place of row 4 and the left ring unit of row 0 into CaP units wired to the
 BAP line. `signoff run signoff/divider.toml --only lvs` on the patched copy passes, so LVS alone
-cannot see the slip. FAULT_RESULT
+cannot see the slip. The model bench on a copy of commit 3351b17 with the patch applied and `make layout` run,
+`signoff sim signoff/baftrip.toml model --corner tt` on 2026-12-22, gave `model.release_v` =
+1.0419 V, so `model_ramp_release` (at least 1.05 V) is missed, as the fault entry in
+`signoff/baftrip.toml` expects. The same run found the transistors' trip point at 1.0394 V and
+the model's nominal trip at 1.0461 V (111 CPU s). The fault was run at typical only.
 
 Note that the systematic term assumes the preamplifier is linear between 1.080 V and the trip
 point. With the fault, the rail at 1.080 V lies 41 mV above the trip, the preamplifier output
