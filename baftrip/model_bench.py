@@ -219,6 +219,12 @@ noise v(outn,outp) vsupply dec 20 1k 100g
 setplot noise4
 let decision = onoise_total
 echo result decision $&decision
+
+* Rail gain with the gates' own capacitance, as a check on G from the netlist
+alter @vsupply[acmag]=1
+ac lin 1 10k 10k
+let rail_gain_ac = 2*mag(v(xn,xp))/mag(v(vdd))
+echo result rail_gain_ac $&rail_gain_ac
 .endc
 .end
 """
@@ -395,7 +401,16 @@ def corner_parameters(folder, header, netlist, vref, temperature):
     gain, out_cm, nbias = need(preamp, ["gain", "out_cm", "nbias"], "preamp")
 
     noise = run_deck(folder, "noise", plain + NOISE_DECK.format(rail=RAIL_AT_TRIP, vref=vref))
-    leak_ph1, leak_ph2, sampled, decision = need(noise, ["leak_ph1", "leak_ph2", "sampled", "decision"], "noise")
+    leak_ph1, leak_ph2, sampled, decision, rail_gain_ac = need(
+        noise, ["leak_ph1", "leak_ph2", "sampled", "decision", "rail_gain_ac"], "noise")
+
+    # Gate capacitance of the preamplifier
+    # The netlist holds the pair's wiring but not its gates, whose capacitance with the Miller
+    # part across the pair's gain lowers G by about a seventh. CT takes it from the AC run.
+    gate_load = 2 * divider.ca / rail_gain_ac - divider.ct
+    if gate_load < -0.02 * divider.ct:
+        raise BenchError(f"the AC rail gain {rail_gain_ac:.4f} is above 2 Ca/CT of the netlist")
+    ct = divider.ct + gate_load
 
     systematic = run_deck(folder, "systematic", head("Baftrip model block", header, netlist, [core])
                           + SYSTEMATIC_DECK.format(rail=RAIL_AT_TRIP, vref=vref, stop="3.05u"))
@@ -426,24 +441,24 @@ def corner_parameters(folder, header, netlist, vref, temperature):
         raise BenchError("a latch offset reached the edge of its bisection")
 
     preamp_offsets = stored * (gain + 1) / gain
-    injection_charge = (opened - stored) * divider.ct
+    injection_charge = (opened - stored) * ct
     unit_sigma = model.kit_unit_mismatch(kit_capacitor_library(), divider.unit_geometry)
 
     return model.Parameters(
         vref=vref, vref_source_ohms=VREF_SOURCE_OHMS, leakage_current=0.5 * (leak_ph1 + leak_ph2),
-        ca=divider.ca, cb=divider.cb, ct=divider.ct, ca_units=divider.ca_units, cb_units=divider.cb_units,
+        ca=divider.ca, cb=divider.cb, ct=ct, ca_units=divider.ca_units, cb_units=divider.cb_units,
         ca_unit_part=divider.ca_unit_part, cb_unit_part=divider.cb_unit_part, unit_sigma=unit_sigma,
         gain=gain, preamp_offset_sigma=float(np.std(preamp_offsets, ddof=1)),
         latch_offset_sigma=float(np.std(latch_offsets, ddof=1)),
         injection_charge_sigma=float(np.std(injection_charge, ddof=1)),
-        systematic=model.systematic_shift(0.5 * (residual2 + residual3), gain, 2 * divider.ca / divider.ct,
+        systematic=model.systematic_shift(0.5 * (residual2 + residual3), gain, 2 * divider.ca / ct,
                                           RAIL_AT_TRIP, vref, divider.cb / divider.ca),
         temperature=temperature + 273.15, sampled_noise=sampled, decision_noise=decision,
         resolve_time=resolve, sampling_lead=sampling,
     ), {"residual_change": residual3 - residual2, "preamp_offset_mean": float(np.mean(preamp_offsets)),
         "latch_offset_mean": float(np.mean(latch_offsets)),
         "injection_mean_v": float(np.mean(opened - stored)), "out_cm": out_cm, "nbias": nbias,
-        "leak_ph1": leak_ph1, "leak_ph2": leak_ph2}
+        "leak_ph1": leak_ph1, "leak_ph2": leak_ph2, "ct_netlist": divider.ct, "gate_load": gate_load}
 
 
 def kit_capacitor_library():
