@@ -406,7 +406,7 @@ def corner_parameters(folder, header, netlist, vref, temperature):
 
     # Gate capacitance of the preamplifier
     # The netlist holds the pair's wiring but not its gates, whose capacitance with the Miller
-    # part across the pair's gain lowers G by about a seventh. CT takes it from the AC run.
+    # part across the pair's gain lowers G by 10 to 18%. CT takes it from the AC run.
     gate_load = 2 * divider.ca / rail_gain_ac - divider.ct
     if gate_load < -0.02 * divider.ct:
         raise BenchError(f"the AC rail gain {rail_gain_ac:.4f} is above 2 Ca/CT of the netlist")

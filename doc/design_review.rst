@@ -25,8 +25,8 @@ the extracted layout, which row 14 now carries.
      - Plant 27 CaP units instead (trip 1.039 V, model release near 1.041 V), which fails the
        row at every corner.
      - The ``[[fault]]`` entry with ``tests/faults/cap_units_27.patch`` in
-       ``signoff/baftrip.toml``. On a patched copy the model released at 1.0419 V at tt (model
-       note).
+       ``signoff/baftrip.toml``. On a patched copy the model's lowest release was 1.0347 V at tt
+       (model note).
    * - 2
      - The layout fault was aimed at LVS, but ``baftrip.toml`` is of kind models and runs no DRC,
        LVS or extraction, so the drawn blocks would never be judged.
@@ -67,7 +67,7 @@ the extracted layout, which row 14 now carries.
      - low
      - The model takes a systematic term from a run without mismatch at 1.080 V at each corner,
        and the systematic budget is 3 mV.
-     - ``model_agreement``, +0.18 mV at tt (model note).
+     - ``model_agreement``, +0.20 mV at tt (model note).
    * - 7
      - Off VREF switches leak at the fast corner and 85 C. Through the 10 kohm source this droops
        VREF by up to 0.6 mV, which nothing in the budget carried.

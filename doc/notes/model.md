@@ -40,11 +40,12 @@ with the rail at 1.080 V.
 
 | Parameter | Source |
 | --- | --- |
-| Ca, Cb, CT | The extracted `bor_divider` in `$SIGNOFF_NETLIST`: every cap_cmim unit at the value that an AC run of one unit gives at the corner, plus the extracted couplings. A bank is each top plate's capacitance to its own bottom plate less its coupling to the other side's bottom plate of the same kind. CT adds everything on the plate, the preamplifier's extracted input wiring and the XP to XN coupling counted twice. Bottom plates are told apart by their switches (to VDD for Ca, to VREF for Cb), not by name. |
+| Ca, Cb | The extracted `bor_divider` in `$SIGNOFF_NETLIST`: every cap_cmim unit at the value that an AC run of one unit gives at the corner, plus the extracted couplings. A bank is each top plate's capacitance to its own bottom plate less its coupling to the other side's bottom plate of the same kind. Bottom plates are told apart by their switches (to VDD for Ca, to VREF for Cb), not by name. |
+| CT | Everything on a top plate in the netlist, with the preamplifier's extracted input wiring and the XP to XN coupling counted twice, plus the capacitance of the preamplifier's gates, which the netlist does not hold. The gates' share comes from an AC run of the divider and preamplifier in PH2, whose rail gain is 2 Ca/CT. |
 | Unit mismatch | The kit's cap_cmim mismatch line (1% um over the root of the area), read from its library, with the unit's size from the netlist |
 | A | Preamplifier with offset storage and a 2 mV differential step on each side of the stored point, biased by `bor_bias`, with CT on each input and the latch as its load |
-| Preamplifier offset | 80 copies of the extracted preamplifier in one transient with the kit's MOS and resistor mismatch (seed 11). The differential voltage stored on the plates at the end of offset storage is Vos A/(A+1). |
-| Charge injection | The same 80 copies: the change of the stored differential voltage as PH1E opens, times CT |
+| Preamplifier offset | 100 copies of the extracted preamplifier in one transient with the kit's MOS and resistor mismatch (seed 11), with NBIAS held at the level that `bor_bias` gives in the gain run. The differential voltage stored on the plates at the end of offset storage is Vos A/(A+1). |
+| Charge injection | The same 100 copies: the change of the stored differential voltage as PH1E opens, times CT |
 | Latch offset | 40 extracted latches with the kit's mismatch, in ten decks of four (seeds 21 to 30). Each latch bisects its own offset over plus and minus 40 mV in eight strobes at the preamplifier's output common mode, to 0.3 mV. |
 | VREF leakage | Operating points of the divider in PH1 and in PH2, with the preamplifier and latch attached, as the current drawn from an ideal 0.500 V reference |
 | Noise | .noise of the divider and preamplifier in PH1 (the noise held on the plates, which sets the excess over kT/C) and in PH2 (the noise at the latch inputs) |
@@ -60,76 +61,80 @@ the transistors.
 
 All runs below were made on 2026-12-22 with
 `/usr/bin/time -v signoff sim signoff/baftrip.toml model --corner CORNER --out build/model-CORNER`
-on commit 3351b17, while other sign-off runs shared the machine. CPU time is user plus system
-time of the whole command.
+on commit 2eed833, two at a time while other sign-off runs shared the machine. CPU time is user
+plus system time of the whole command. At ss_cold and ff_hot `signoff sim` also lists
+`model_agreement` as not measured, because the bench compares with the transistors at typical
+only, which is the one corner of that row.
 
 | Figure | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
-| `model.release_v`, lowest release of 10,000 rising ramps | 1.0755 V | 1.0762 V | 1.0746 V |
-| Mean release rail | 1.0825 V | 1.0825 V | 1.0817 V |
-| Trip point of the nominal die | 1.08008 V | 1.08009 V | 1.07915 V |
-| Trip mean of 10,000 dies | 1.08009 V | 1.08010 V | 1.07917 V |
-| Trip sigma | 1.67 mV | 1.54 mV | 1.82 mV |
-| Trip mean minus and plus 3 sigma | 1.0751 to 1.0851 V | 1.0755 to 1.0847 V | 1.0737 to 1.0846 V |
+| `model.release_v`, lowest release of 10,000 rising ramps | 1.0746 V | 1.0756 V | 1.0722 V |
+| Mean release rail | 1.0826 V | 1.0825 V | 1.0818 V |
+| Trip point of the nominal die | 1.08009 V | 1.08010 V | 1.07917 V |
+| Trip mean of 10,000 dies | 1.08011 V | 1.08011 V | 1.07919 V |
+| Trip sigma | 1.87 mV | 1.68 mV | 2.16 mV |
+| Trip mean minus and plus 3 sigma | 1.0745 to 1.0857 V | 1.0751 to 1.0852 V | 1.0727 to 1.0857 V |
 | Dies with their trip within 1.060 to 1.100 V | 10,000 of 10,000 | 10,000 of 10,000 | 10,000 of 10,000 |
-| Falling-ramp assertion, lowest, mean and highest | 1.0722, 1.0795, 1.0860 V | 1.0728, 1.0795, 1.0854 V | 1.0707, 1.0786, 1.0854 V |
-| Noise of one decision, referred to the rail | 0.27 mV | 0.19 mV | 0.43 mV |
+| Falling-ramp assertion, lowest, mean and highest | 1.0716, 1.0795, 1.0872 V | 1.0722, 1.0795, 1.0860 V | 1.0689, 1.0786, 1.0872 V |
+| Noise of one decision, referred to the rail | 0.31 mV | 0.21 mV | 0.52 mV |
 | Transistor trip point, `bor_core` without mismatch | 1.07989 V | not run | not run |
-| `model.trip_error_mv` | +0.18 mV | not run | not run |
-| CPU time of the bench | 109.7 s | 87.2 s | 83.7 s |
+| `model.trip_error_mv` | +0.20 mV | not run | not run |
+| CPU time of the bench | 148.0 s | 111.9 s | 92.9 s |
 
 The parameters behind them:
 
 | Parameter | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
-| Ca, Cb, CT | 406.3, 877.7, 1471.5 fF | 440.0, 950.4, 1577.9 fF | 372.6, 805.0, 1365.1 fF |
+| Ca, Cb | 406.3, 877.7 fF | 440.0, 950.4 fF | 372.6, 805.0 fF |
 | Cb/Ca | 2.16020 | 2.16018 | 2.16023 |
-| G | 0.552 | 0.558 | 0.546 |
+| CT, netlist and gates | 1471.5 + 205.3 fF | 1577.9 + 171.5 fF | 1365.1 + 289.2 fF |
+| G | 0.485 | 0.503 | 0.450 |
 | A | 7.27 | 7.93 | 6.66 |
 | Preamplifier offset sigma | 1.42 mV | 1.39 mV | 1.45 mV |
 | Latch offset sigma | 6.11 mV | 6.14 mV | 6.10 mV |
-| Charge injection mismatch sigma | 11.1 aC | 13.7 aC | 9.5 aC |
+| Charge injection mismatch sigma | 12.7 aC | 15.2 aC | 11.5 aC |
 | Reference current of the off switches | 0.99 nA | below 0.01 pA | 43.2 nA |
-| Systematic shift | -0.002 mV | -0.004 mV | -0.028 mV |
+| Systematic shift | +0.011 mV | +0.005 mV | -0.011 mV |
 | Noise held on the plates, at the latch inputs | 0.104 mV, 0.80 mV | 0.090 mV, 0.47 mV | 0.116 mV, 1.34 mV |
 
-The latch offset over A G is the largest random term at every corner (1.5 to 1.7 mV at the
+The latch offset over A G is the largest random term at every corner (1.5 to 2.0 mV at the
 rail), as in the trip budget. At ff_hot the off switches draw 43 nA through the reference's
 10 kohm, which lowers the trip point by 0.93 mV. That is all of the difference between ff_hot and
 the other corners. The transistors' trip sigma from the 40-sample trip_spread runs (1.6 to
 2.0 mV) lies close to the model's.
 
-The bench adds about 280 CPU s to the sign-off at the three corners, and its fault, which
-reruns the row at the three corners, about as much again.
+The gates of the preamplifier load the top plates more than their wiring does. Their own
+capacitance and the Miller part across the pair's gain lower G by 10 to 18% against 2 Ca/CT of
+the netlist alone. With CT from the netlist alone, the model's trip sigma at tt was 1.67 mV and
+its lowest release 1.0755 V.
 
-The limits are the specification's: `model_ramp_release` at least 1.05 V at every corner, and
-`model_agreement` within 3 mV at typical. The yield counts dies whose static trip lies within
-1.060 to 1.100 V. The falling-ramp assertion is the rail at the counting edge of the second low
-decision.
+The bench adds about 350 CPU s to the sign-off at the three corners, and its fault, which
+reruns the row at the three corners, about as much again.
 
 ## The 27-unit fault
 
 `tests/faults/cap_units_27.patch` draws CaP with 27 units in the schematic and in the layout, by
 turning the spare place of row 4 and the left ring unit of row 0 into CaP units wired to the
 BAP line. `signoff run signoff/divider.toml --only lvs` on the patched copy passes, so LVS alone
-cannot see the slip. The model bench on a copy of commit 3351b17 with the patch applied and `make layout` run,
+cannot see the slip.
+
+The model bench on a copy of commit 2eed833 with the patch applied and `make layout` run,
 `signoff sim signoff/baftrip.toml model --corner tt` on 2026-12-22, gave `model.release_v` =
-1.0419 V, so `model_ramp_release` (at least 1.05 V) is missed, as the fault entry in
-`signoff/baftrip.toml` expects. The same run found the transistors' trip point at 1.0394 V and
-the model's nominal trip at 1.0461 V (111 CPU s). The fault was run at typical only.
+1.0347 V (the mean release was 1.0429 V), so `model_ramp_release` (at least 1.05 V) is missed,
+as the fault entry in `signoff/baftrip.toml` expects. The same run found the transistors' trip
+point at 1.0394 V and the model's nominal trip at 1.0404 V (133.6 CPU s). The fault was run at
+typical only.
 
 Note that the systematic term assumes the preamplifier is linear between 1.080 V and the trip
 point. With the fault, the rail at 1.080 V lies 41 mV above the trip, the preamplifier output
-compresses, and the systematic term comes out about 7 mV too high, which is why the model's
-trip point sits above the transistors' in that case. For the design as built the rail at 1.080 V
-lies within 0.3 mV of the trip point at every corner.
+compresses, and the systematic term comes out at +1.24 mV, about 1 mV more than the
+transistors show. For the design as built the rail at 1.080 V lies within 0.3 mV of the trip
+point at every corner.
 
 ## Limits of the model
 
 - ngspice devices are silent in transient, so both noise terms are estimates from .noise. The
   latch's own device noise is not simulated, and it reaches the input divided by A.
-- CT counts the extracted wiring of the preamplifier's inputs but not the gate capacitance of its
-  pair, so G is about 2% high and the random terms referred to the rail are about 2% low.
 - The latch offsets are bisected with each input driven through 1 kohm. The preamplifier's own
   output impedance, and the kickback it sees, are covered by the systematic run instead.
-- 80 preamplifier and 40 latch samples give each sigma to about 8% and 11%.
+- 100 preamplifier and 40 latch samples give each sigma to about 7% and 11%.
