@@ -10,7 +10,7 @@ RTL = rtl/bor_deglitch.sv
 GDS = build/layout/bor_divider.gds build/layout/bor_preamp.gds build/layout/bor_latch.gds
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all layout pictures sim rtl flow test pytest signoff clean trip-compare step-phase crossings
+.PHONY: all layout pictures sim rtl flow test pytest signoff clean trip-compare step-phase crossings cosim
 
 all: build/bor_deglitch.sp build/bor_deglitch_released.ic layout
 
@@ -27,6 +27,18 @@ build/bor_deglitch.sp: $(RTL) scripts/synth_deglitch.tcl
 
 build/bor_deglitch_released.ic: build/bor_deglitch.sp baftrip/released.py
 	$(PYTHON) -m baftrip.released $< $@
+
+# Deglitch counter as event-driven logic for ngspice's d_cosim (sweeps/event_counter.toml)
+# The counter's d_cosim delay is the kit flip-flop's clock-to-Q at typical and a light load.
+cosim: build/bor_deglitch_cosim.vvp build/bor_deglitch_cosim.model
+
+build/bor_deglitch_cosim.vvp: rtl/bor_deglitch_cosim.sv $(RTL)
+	mkdir -p build
+	iverilog -g2012 -Wall -Wno-timescale -o $@ rtl/bor_deglitch_cosim.sv $(RTL)
+
+build/bor_deglitch_cosim.model: build/bor_deglitch_cosim.vvp
+	printf '%s\n' '* Written by make cosim' \
+	  '.model counter_logic d_cosim simulation="ivlng" sim_args=["$(CURDIR)/$<"] delay=200p' > $@
 
 # Layout pictures in doc/, drawn from the GDS
 PYTHON_EXE ?= python3

@@ -187,9 +187,17 @@ def released_before(waves, when):
     return not np.any(waves["bor"][after] > 0.5 * waves["vdd"][after])
 
 
-def step_figures(waves, events):
+def step_figures(waves, events, released_start=False):
+    """Clocks from the rail step to BOR.
+
+    A run that starts in reset must see BOR released before the step, and one that starts with
+    the counter released must keep BOR low from its first point.
+    """
     step = events["step_start"]
-    if not released_before(waves, step):
+    if released_start:
+        if not released_until(waves, step):
+            return {}, "BOR was not released from the start until the step"
+    elif not released_before(waves, step):
         return {}, "BOR was not released before the step"
     before = [decision for decision in decisions(waves) if decision.time < step]
     if not before or not all(decision.good for decision in before):
@@ -307,6 +315,8 @@ BENCHES = {
     "trip": (DECISION_SIGNALS, [], lambda waves, events: trip_figures(waves)),
     "trip_ramp": (DECISION_SIGNALS, [], lambda waves, events: trip_ramp_figures(waves)),
     "step": (DECISION_SIGNALS + ["bor"], ["step_start"], step_figures),
+    "step_released": (DECISION_SIGNALS + ["bor"], ["step_start"],
+                      lambda waves, events: step_figures(waves, events, released_start=True)),
     "ramp": (["vdd", "bor"], ["ramp_start"], ramp_figures),
     "fall": (DECISION_SIGNALS + ["bor"], ["bisection_end", "fall_start"], fall_figures),
     "supply": (["vdd", "bor", "isupply"], ["average_start"], supply_figures),

@@ -208,6 +208,21 @@ def test_step_needs_high_decisions_before_it(tmp_path):
     assert figures == {} and "high decision" in why
 
 
+def test_released_start_counts_clocks(tmp_path):
+    time, signals, events = step_waves()
+    signals["bor"] = np.where(time > events["step_start"] + 2.2e-6, 1.0, 0.0) * signals["vdd"]
+    waves = measure.read_waves(write(tmp_path / "step.dat", time, signals), ["vdd", "bor"])
+    figures, why = measure.step_figures(waves, events, released_start=True)
+    assert figures["assert_clocks"] == pytest.approx(2.2, abs=0.01)
+
+
+def test_released_start_refuses_bor_asserted_at_first(tmp_path):
+    time, signals, events = step_waves()
+    waves = measure.read_waves(write(tmp_path / "step.dat", time, signals), ["vdd", "bor"])
+    figures, why = measure.step_figures(waves, events, released_start=True)
+    assert figures == {} and "from the start" in why
+
+
 def test_ramp_takes_the_first_release(tmp_path):
     early, late = 14e-6, 20e-6
     time, signals = bor_waves(lambda t: np.clip(0.9 + (t - 1e-6) * 1e4, 0.9, 1.2),

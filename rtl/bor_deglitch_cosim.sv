@@ -1,0 +1,49 @@
+`timescale 1ps / 1ps
+
+// Top of the deglitch counter for ngspice's d_cosim, which binds the inputs in port order to its
+// input vector and bor to its output vector. The counter itself is rtl/bor_deglitch.sv unchanged.
+module bor_deglitch_cosim (
+  input  logic clk,
+  input  logic rst_n,
+  input  logic dec,
+  input  logic bias_ok,
+  input  logic released_start,
+  output logic bor
+);
+
+  logic reset_n = 1'b1;
+
+  bor_deglitch counter (
+    .clk(clk),
+    .rst_n(reset_n),
+    .dec(dec),
+    .bias_ok(bias_ok),
+    .bor(bor)
+  );
+
+  // Reset
+  // d_cosim sets the inputs before any process runs, so an rst_n that is low from time zero
+  // raises no edge. The counter's reset therefore stays high for the first picosecond and
+  // follows rst_n from then on.
+  initial begin
+    #1;
+    forever begin
+      reset_n = rst_n;
+      @(rst_n);
+    end
+  end
+
+  // Released start
+  // With released_start high the counter starts released with a clear count, which the
+  // transistor counter could only reach through .ic on its storage nodes.
+  initial begin
+    if (released_start) begin
+      force counter.bor = 1'b0;
+      force counter.count = 3'd0;
+      #1000;
+      release counter.bor;
+      release counter.count;
+    end
+  end
+
+endmodule
