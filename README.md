@@ -140,6 +140,7 @@ every failure stands in `signoff/pending`, which `make test` prints at the end.
 | `make trip-compare` | Outside CI: the trip point by bisection and by a 1 mV/us ramp on three samples at each corner |
 | `make step-phase` | Outside CI: the rail step started anywhere in one clock at ss_cold, for the worst phase |
 | `make crossings` | Outside CI: each block's shortest bench at the eight corner crossings, recorded in `doc/crossings.md` |
+| `make cosim` | Outside CI: compiles the deglitch counter for ngspice's d_cosim, which `sweeps/event_counter.toml` simulates in place of its transistors |
 
 `.ci/run` installs GNU time if it is missing and the Python packages of `requirements.txt`, and
 calls `make test`. The EDA tools (ngspice, Yosys, Icarus Verilog, KLayout, Magic, Netgen) and the
@@ -183,4 +184,6 @@ clock of the core alone costs 5 to 7 CPU s and a clock of the whole circuit 15 t
 deglitch counter's 208 kit-cell transistors join every Newton iteration. The trip row (120 core
 runs) and the whole-circuit rows (step, ramp, function, fall and supply, about 700 clocks) each
 need more than half of the budget on their own. The levers that were measured, the attempts that
-failed and what would close the budget are in the simulation-budget note.
+failed and what would close the budget are in the simulation-budget note. The counter as event-driven
+logic cut a whole-circuit clock to 45% of its cost with the same decisions and BOR edges within
+0.5 ns, outside the sign-off (see the note on the event-driven counter).
