@@ -10,9 +10,9 @@ RTL = rtl/bor_deglitch.sv
 GDS = build/layout/bor_divider.gds build/layout/bor_preamp.gds build/layout/bor_latch.gds
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all layout pictures sim sim-function rtl flow test pytest signoff clean trip-compare step-phase crossings cosim
+.PHONY: all layout pictures datasheet sim sim-function rtl flow test pytest signoff clean trip-compare step-phase crossings cosim
 
-all: build/bor_deglitch.sp build/bor_deglitch_released.ic layout
+all: build/bor_deglitch.sp build/bor_deglitch_released.ic cosim layout
 
 # Divider, preamplifier and latch drawn from the kit's PCells
 layout: $(GDS)
@@ -28,7 +28,7 @@ build/bor_deglitch.sp: $(RTL) scripts/synth_deglitch.tcl
 build/bor_deglitch_released.ic: build/bor_deglitch.sp baftrip/released.py
 	$(PYTHON) -m baftrip.released $< $@
 
-# Deglitch counter as event-driven logic for ngspice's d_cosim (sweeps/event_counter.toml)
+# Deglitch counter as event-driven logic for ngspice's d_cosim (step, ramp and fall benches)
 # The counter's d_cosim delay is the kit flip-flop's clock-to-Q at typical and a light load.
 cosim: build/bor_deglitch_cosim.vvp build/bor_deglitch_cosim.model
 
@@ -36,7 +36,11 @@ build/bor_deglitch_cosim.vvp: rtl/bor_deglitch_cosim.sv $(RTL)
 	mkdir -p build
 	iverilog -g2012 -Wall -Wno-timescale -o $@ rtl/bor_deglitch_cosim.sv $(RTL)
 
+# ngspice lowers the case of the d_cosim path, so a path with capitals would load no logic.
 build/bor_deglitch_cosim.model: build/bor_deglitch_cosim.vvp
+	@case "$(CURDIR)" in *[A-Z]*) \
+	  echo "error: ngspice lowers the case of the d_cosim path, so $(CURDIR) must have no capitals" >&2; \
+	  exit 1;; esac
 	printf '%s\n' '* Written by make cosim' \
 	  '.model counter_logic d_cosim simulation="ivlng" sim_args=["$(CURDIR)/$<"] delay=200p' > $@
 
@@ -54,6 +58,14 @@ pictures: layout
 # Trip point of the extracted core at typical, decision by decision (under a minute on one core)
 sim: all
 	bash scripts/sim_trip.sh
+
+# Datasheet plots in doc/, from the run folder of a whole sign-off and a run of the model bench
+DATASHEET_RUN ?= build/signoff/baftrip
+DATASHEET_MODEL_RUN ?= $(DATASHEET_RUN)
+DATASHEET_RUN_NAME ?= $(error name the run, for example DATASHEET_RUN_NAME="signoff run of COMMIT")
+
+datasheet: pictures
+	PYTHONPATH=. $(PYTHON) scripts/datasheet_plots.py $(DATASHEET_RUN) "$(DATASHEET_RUN_NAME)" doc $(DATASHEET_MODEL_RUN)
 
 # Whole circuit at typical through the function sequence (about 11 CPU minutes)
 sim-function: all

@@ -324,6 +324,21 @@ BENCHES = {
 }
 
 
+# ngspice goes on after these, with the event-driven counter's output held at 0
+COSIM_TROUBLE = ("Unable to open input file", "mismatched XSPICE/co-simulator")
+
+
+def check_cosim(path):
+    """Fail a run whose log shows that the event-driven counter's logic did not load."""
+    path = Path(path)
+    if not path.is_file():
+        return
+    text = path.read_text(errors="replace")
+    for phrase in COSIM_TROUBLE:
+        if phrase in text:
+            raise WaveformError(f"{path} shows that the event-driven counter did not load ({phrase})")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Print the figures of one bench run as 'name = number'.")
     parser.add_argument("bench", choices=sorted(BENCHES))
@@ -334,6 +349,7 @@ def main(argv=None):
     names, needed, measure = BENCHES[args.bench]
     log = Path(args.log) if args.log else Path(args.waves).parent / "run.log"
     try:
+        check_cosim(log)
         waves = read_waves(args.waves, names)
         events = read_events(log, needed) if needed else {}
     except WaveformError as error:

@@ -513,14 +513,14 @@ def main():
         print("error: a die never released or never asserted BOR on its 1 ms ramps", file=sys.stderr)
         return 2
 
-    # Transistor comparison at typical
-    trip = None
-    if corner == "tt":
-        try:
-            trip = transistor_trip(folder, header, netlist)
-        except (BenchError, measure.WaveformError) as error:
-            print(f"error: {error}", file=sys.stderr)
-            return 2
+    # Transistor comparison
+    # The agreement row judges typical alone, but signoff takes the bench's figure from every
+    # corner that it runs, so the comparison is made and printed at each of them.
+    try:
+        trip = transistor_trip(folder, header, netlist)
+    except (BenchError, measure.WaveformError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
 
     for name in ("trip_nominal_v", "trip_mean_v", "trip_sigma_mv", "trip_low_3sigma_v", "trip_high_3sigma_v",
                  "release_mean_v", "assert_min_v", "assert_mean_v", "assert_max_v", "noise_sigma_mv",
@@ -528,9 +528,8 @@ def main():
         print(f"{name} = {results[name]:.6g}")
     print(f"yield_pct = {100 * results['yield']:.4f}")
     print(f"release_v = {release:.6f}")
-    if trip is not None:
-        print(f"transistor_trip_v = {trip:.6f}")
-        print(f"trip_error_mv = {(results['trip_nominal_v'] - trip) * 1e3:.4f}")
+    print(f"transistor_trip_v = {trip:.6f}")
+    print(f"trip_error_mv = {(results['trip_nominal_v'] - trip) * 1e3:.4f}")
     return 0
 
 

@@ -15,7 +15,7 @@ vresetshape resetshape 0 pwl(0 0 6.2u 0 6.201u 1)
 breset resetsource 0 v=v(resetshape)*v(vdd)
 rreset resetsource rst_n 1k
 
-xdut vdd 0 vref clk rst_n bor dec bor_top
+xdut vdd 0 vref clk rst_n bor dec bor_top_event
 xborload bor 0 cparasitic c=50f
 xdecload dec 0 cparasitic c=50f
 

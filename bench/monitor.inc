@@ -5,5 +5,6 @@
 .include ../netlist/bor_preamp.sp
 .include ../netlist/bor_latch.sp
 .include ../build/bor_deglitch.sp
+.include ../netlist/bor_deglitch_event.sp
 .include ../netlist/bor_core.sp
 .include ../netlist/bor_top.sp

@@ -1,24 +1,24 @@
-Baftrip assertion after a rail step from 1.20 V to 0.90 V
+Baftrip assertion after a rail step from 1.20 V to 0.90 V, event-driven counter released at the start
 .include monitor.inc
-.param tstep=8.905u
+.param tstep=1.905u
 .csparam step_start={tstep}
 
-* Reset, then release
-* RST_N is low for the first half clock. The operating point is found in PH1 with the bias
-* running, so the decisions from 1 us on are valid and high, and the eighth releases BOR at
-* about 8.2 us, before the step.
+* Counter released at the start
+* The operating point is found in PH1 with the bias running and the event-driven counter set
+* released (released=1 below), so the decision at 1 us is valid and high, and the measurement
+* checks it. RST_N stays high.
 
 * Rail step
 * A decision weighs the rail when PH1E falls and when STROBE rises, so a step that the strobe
 * still weighs high is seen a clock late. A sweep at ss_cold put the worst start 95 ns before
-* a strobe, here the one at 9 us.
+* a strobe, here the one at 2 us.
 vsupply supply 0 pwl(0 1.2 {tstep} 1.2 {tstep+100n} 0.9)
 .include stimulus.inc
-vresetshape resetshape 0 pwl(0 0 0.5u 0 0.501u 1)
+vresetshape resetshape 0 1
 breset resetsource 0 v=v(resetshape)*v(vdd)
 rreset resetsource rst_n 1k
 
-xdut vdd 0 vref clk rst_n bor dec bor_top
+xdut vdd 0 vref clk rst_n bor dec bor_top_event
 xborload bor 0 cparasitic c=50f
 xdecload dec 0 cparasitic c=50f
 
@@ -29,6 +29,8 @@ save vdd bor dec xdut.bias_ok xdut.ph1 xdut.xcore.ph1e xdut.xcore.strobe
 echo "event step_start $&step_start"
 
 let tend = step_start + 3.5e-6
+alterparam bor_deglitch_event released=1
+reset
 stop when v(bor) > 0.45 when time > $&step_start
 tran 2n $&tend
 let tlast = time[length(time)-1]

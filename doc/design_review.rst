@@ -6,7 +6,10 @@ the first transistor-level cut was reviewed again once it worked. Each row below
 to fail, the fix that went into the plan or the design, and the run that now covers it. Rows 1
 to 7 come from the review of the plan, rows 8 to 14 from the review of the first cut. A second
 reading of the plan against the specification found that the trip and fall rows must run on
-the extracted layout, which row 14 now carries.
+the extracted layout, which row 14 now carries. Rows 15 to 19 come from the review of a change
+to the benches, which simulates the deglitch counter as event-driven logic (d_cosim on the RTL,
+with kit cells at its pins) in the step bench, the 100 us ramps and the fall bench to save
+simulation time.
 
 .. list-table::
    :header-rows: 1
@@ -141,3 +144,46 @@ the extracted layout, which row 14 now carries.
        divider, preamplifier and latch.
      - ``trip_spread`` and ``fall_delay`` on the extracted blocks, and ``divider_zero`` in
        ``signoff/divider.toml`` (extracted zero within 0.13 mV of the schematic's).
+   * - 15
+     - Before the logic first runs, d_cosim drives its output 0, so with the counter's BOR as
+       that output BOR started low at the operating point and rose 0.6 ns later. The ramp
+       measurement then refused every run ("BOR did not start asserted"), and the ramp row
+       would have had no figure at any corner.
+     - high
+     - The logic's output is BOR inverted (released), so a 0 before the logic runs asserts BOR.
+       A released start holds the BOR driver's input for the operating point and the first
+       nanosecond, until the logic drives it.
+     - ``ramp_release`` at every corner (100 us ramps) and ``step_assert`` (40 samples,
+       ss_cold).
+   * - 16
+     - The sign-off's CPU time depends on the machine by a factor of about 2.4 (364 CPU minutes
+       on the machine of the CI run of 2c78c90, 183 for the same work on a later one), so a
+       change that meets 150 on one machine can miss it on another.
+     - high
+     - Open. The budget is judged on the CI run as the plan says, and the simulation-budget
+       note records the machine dependence and the levers left (the trip bench and the
+       function bench).
+     - ``sim_budget`` in ``signoff/pending`` and the simulation-budget note.
+   * - 17
+     - d_cosim drives an unknown logic state as 0. With the counter never reset, BOR read as
+       released and the released-start step still passed, the unsafe direction.
+     - medium
+     - The wrapper's output is 1 only when the counter's BOR is exactly 0, so an unknown state
+       asserts BOR.
+     - ``step_assert``, whose measurement requires BOR low from the start.
+   * - 18
+     - ngspice lowers the case of the d_cosim path. In a clone whose path has a capital the
+       logic did not load, ngspice only warned, and step and fall failed as if the design were
+       at fault.
+     - medium
+     - ``make cosim`` stops with an error on such a path, and the measurement fails any run whose
+       log shows that the logic did not load.
+     - ``tests/test_measure.py`` (two cases).
+   * - 19
+     - With the counter event-driven in the ramps, no run would show the counter's kit cells
+       leaving reset from 0.90 V, yet the ramp row is the one the specification words on
+       transistors.
+     - low
+     - The 10 us ramps keep the counter as the kit's transistors at every corner. The function
+       and supply benches keep it too.
+     - ``ramp_release`` (10 us ramps), ``function`` and ``supply_current``.

@@ -1,5 +1,5 @@
-* Deglitch counter as event-driven logic behind kit cells, for cost and agreement runs only
-.subckt bor_deglitch VDD VSS clk rst_n dec bias_ok bor released=0
+* Deglitch counter as event-driven logic behind kit cells, for the step, ramp and fall benches
+.subckt bor_deglitch_event VDD VSS clk rst_n dec bias_ok bor released=0
 
 * Input cells
 * Each net sees one kit cell whose Liberty input capacitance is close to the gates that the
@@ -31,14 +31,19 @@ ASTART [%vd(start VSS)] [start_logic] start_level
 * The d_cosim model counter_logic comes from build/bor_deglitch_cosim.model, which the build
 * writes with the absolute path of the compiled logic, because ngspice opens that path from
 * each run's own folder.
-ACOUNT [~clk_n_logic ~rst_n_n_logic dec_logic bias_ok_logic start_logic] [bor_logic] counter_logic
+* The logic's output is BOR inverted, so that the 0 which d_cosim drives before the logic first
+* runs, and for an unknown state, both assert BOR.
+ACOUNT [~clk_n_logic ~rst_n_n_logic dec_logic bias_ok_logic start_logic] [released_logic]
++ counter_logic
 
 * Logic to analog and the BOR driver
 * BOR is driven by the same inv_1 as in the synthesised counter, from a rail-scaled input edge.
 * It lacks the o21ai input (3.4 fF) that reads BOR back inside that counter, beside the 50 fF
-* bench load.
-ABOR [~bor_logic] [bor_n_unit] unit_level
+* bench load. A released start holds the driver's input high through the operating point and
+* the first nanosecond, until the logic drives it.
+ABOR [released_logic] [bor_n_unit] unit_level
 .model unit_level dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=100p t_fall=100p
-BBOR bor_n VSS v=v(bor_n_unit)*v(VDD,VSS)
+VHOLD hold VSS pwl(0 {released} 1n {released} 1.1n 0)
+BBOR bor_n VSS v=max(v(bor_n_unit), v(hold))*v(VDD,VSS)
 XBOR bor bor_n VDD VSS sg13g2_inv_1
-.ends bor_deglitch
+.ends bor_deglitch_event

@@ -1,17 +1,20 @@
 `timescale 1ps / 1ps
 
 // Top of the deglitch counter for ngspice's d_cosim, which binds the inputs in port order to its
-// input vector and bor to its output vector. The counter itself is rtl/bor_deglitch.sv unchanged.
+// input vector and released to its output vector. The counter itself is rtl/bor_deglitch.sv
+// unchanged. The output is BOR inverted, because d_cosim drives 0 until the logic first runs
+// and drives an unknown as 0, and both must read as BOR asserted.
 module bor_deglitch_cosim (
   input  logic clk,
   input  logic rst_n,
   input  logic dec,
   input  logic bias_ok,
   input  logic released_start,
-  output logic bor
+  output logic released
 );
 
   logic reset_n = 1'b1;
+  logic bor;
 
   bor_deglitch counter (
     .clk(clk),
@@ -20,6 +23,8 @@ module bor_deglitch_cosim (
     .bias_ok(bias_ok),
     .bor(bor)
   );
+
+  assign released = (bor === 1'b0);
 
   // Reset
   // d_cosim sets the inputs before any process runs, so an rst_n that is low from time zero

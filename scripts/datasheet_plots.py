@@ -1,6 +1,6 @@
 """Datasheet plots from the run folder of a `signoff run` or `signoff sim` of signoff/baftrip.toml.
 
-Usage: python3 scripts/datasheet_plots.py RUN_FOLDER RUN_NAME OUT_FOLDER
+Usage: python3 scripts/datasheet_plots.py RUN_FOLDER RUN_NAME OUT_FOLDER [MODEL_RUN_FOLDER]
 """
 
 import sys
@@ -12,6 +12,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+from baftrip import model
 from baftrip.measure import (
     BENCHES,
     WaveformError,
@@ -161,18 +162,49 @@ def phase_plot(run, run_name, out):
     save(figure, out / "datasheet-phases.png", run_name)
 
 
+# A 1 ms rising ramp in the model
+
+def model_ramp_plot(run, run_name, out):
+    figure, axes = plt.subplots(2, 1, figsize=(6.4, 3.6), sharex=True, height_ratios=[2, 1])
+    for corner in CORNERS:
+        path = single_folder(run, "model", corner) / "model_parameters.json"
+        try:
+            parameters = model.load_parameters(path)
+        except model.ParameterError as error:
+            raise WaveformError(str(error)) from None
+        trace = model.rising_ramp_traces(parameters)
+        time = trace["time"] * 1e6
+        axes[0].plot(time, trace["rail"], color="black", linewidth=0.8)
+        axes[1].step(time, trace["bor"].astype(float), where="post", color=COLOURS[corner], label=corner)
+        released = np.nonzero(~trace["bor"])[0]
+        if released.size:
+            axes[0].plot(time[released[0]], trace["rail"][released[0]], "o", color=COLOURS[corner],
+                         label=f"{corner}: released at {trace['rail'][released[0]]:.4f} V")
+    axes[0].axhline(1.05, color="grey", linestyle=":", linewidth=1)
+    axes[0].set_ylabel("rail (V)")
+    axes[0].legend(fontsize=7, loc="upper left")
+    axes[1].set_ylabel("BOR")
+    axes[1].set_yticks([0, 1], ["low", "high"])
+    axes[1].set_xlabel("time (us)")
+    axes[0].set_title("Nominal die on a 1 ms rising ramp from reset, model", fontsize=10)
+    figure.tight_layout()
+    save(figure, out / "datasheet-model-ramp.png", run_name)
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 3:
+    if len(argv) not in (3, 4):
         print(__doc__.strip(), file=sys.stderr)
         return 2
     run, run_name, out = Path(argv[0]), argv[1], Path(argv[2])
+    model_run = Path(argv[3]) if len(argv) == 4 else run
     out.mkdir(parents=True, exist_ok=True)
     try:
         trip_histogram(run, run_name, out)
         decision_plot(run, run_name, out)
         function_plot(run, run_name, out)
         phase_plot(run, run_name, out)
+        model_ramp_plot(model_run, run_name, out)
     except WaveformError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -368,6 +368,18 @@ def test_bad_events_fail(tmp_path, text, words):
         measure.read_events(log, ["step_start"])
 
 
+@pytest.mark.parametrize("line", [
+    "build/bor_deglitch_cosim.vvp: Unable to open input file.",
+    "Warning: mismatched XSPICE/co-simulator input counts: 5/0.",
+])
+def test_main_fails_when_the_counter_logic_did_not_load(tmp_path, capsys, line):
+    time, signals, events = step_waves()
+    waves = write(tmp_path / "step.dat", time, signals)
+    (tmp_path / "run.log").write_text(f"event step_start {events['step_start']}\n{line}\n")
+    assert measure.main(["step", str(waves)]) == 2
+    assert "did not load" in capsys.readouterr().err
+
+
 def test_main_fails_without_the_log(tmp_path, capsys):
     time, signals, events = step_waves()
     waves = write(tmp_path / "step.dat", time, signals)

@@ -141,7 +141,7 @@ every failure stands in `signoff/pending`, which `make test` prints at the end.
 | `make trip-compare` | Outside CI: the trip point by bisection and by a 1 mV/us ramp on three samples at each corner |
 | `make step-phase` | Outside CI: the rail step started anywhere in one clock at ss_cold, for the worst phase |
 | `make crossings` | Outside CI: each block's shortest bench at the eight corner crossings, recorded in `doc/crossings.md` |
-| `make cosim` | Outside CI: compiles the deglitch counter for ngspice's d_cosim, which `sweeps/event_counter.toml` simulates in place of its transistors |
+| `make cosim` | Compiles the deglitch counter for ngspice's d_cosim, as the step bench, the 100 us ramps and the fall bench simulate it (part of `make`) |
 
 `.ci/run` installs GNU time if it is missing and the Python packages of `requirements.txt`, and
 calls `make test`. The EDA tools (ngspice, Yosys, Icarus Verilog, KLayout, Magic, Netgen) and the

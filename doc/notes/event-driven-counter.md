@@ -1,17 +1,24 @@
 # Deglitch counter as event-driven logic
 
-Every whole-circuit bench simulates the deglitch counter as the kit's standard cells, 208 MOS
+Every whole-circuit bench simulated the deglitch counter as the kit's standard cells, 208 MOS
 that join every Newton iteration. We tried the counter as event-driven logic inside ngspice
 instead: XSPICE's d_cosim runs the RTL in Icarus, bridges carry PH1, RST_N, DEC and BIAS_OK in
 and BOR out, and real kit cells sit at the pins, so the analog nets see the same loads and BOR
-is driven with real edges. This note gives the cost and the agreement with the transistor
-counter. The prototype is not part of the sign-off, because the plan simulates the counter as
-transistors and that change needs a design review first.
+is driven with real edges. A whole-circuit clock then costs 45% as much, and every decision and
+BOR edge agreed with the transistor counter.
+
+After a design review of the change (rows 15 to 19 of the design review), the sign-off uses it
+in the step bench (started released), the 100 us ramps and the fall bench, as `bor_top_event`.
+The function bench, the 10 us ramps and the supply bench keep the counter as the kit's
+transistors, so that its cells are shown leaving reset from 0.90 V and working at every corner,
+and its current is counted. The sections below describe the prototype of commits a96011c and
+cb68260 and its measurements. Its configuration `sweeps/event_counter.toml` and its decks were
+folded into the sign-off afterwards, with the changes listed at the end.
 
 ## How it is built
 
-`netlist/bor_deglitch_event.sp` holds a subcircuit with the counter's name and ports, so the
-benches and `bor_top` need no change. `rtl/bor_deglitch_cosim.sv` wraps the unchanged
+In the prototype, `netlist/bor_deglitch_event.sp` held a subcircuit with the counter's name and
+ports, so the benches and `bor_top` needed no change. `rtl/bor_deglitch_cosim.sv` wraps the unchanged
 `rtl/bor_deglitch.sv` as the d_cosim top, and `make cosim` compiles both with iverilog into
 `build/bor_deglitch_cosim.vvp`. The same rule writes `build/bor_deglitch_cosim.model`, the
 d_cosim model line with the absolute path of that file.
@@ -35,20 +42,20 @@ The subcircuit has a parameter released (default 0). A bench that sets it to 1 w
 `alterparam bor_deglitch released=1` and `reset` starts with BOR released and the count clear,
 which the wrapper forces in the logic at time zero, so no `.ic` touches any transistor node.
 
-`sweeps/event_counter.toml` includes the locked limits, points bor_deglitch at the new
-subcircuit, includes the model file and runs three benches:
+The prototype's `sweeps/event_counter.toml` included the locked limits, pointed bor_deglitch at
+the new subcircuit, included the model file and ran three benches:
 
 | Bench | Deck | Start |
 | --- | --- | --- |
-| step | bench/step.sp, the sign-off's own deck | reset, release at about 8.2 us, step at 8.905 us |
-| step_released | bench/step_released_event.sp | counter released, step at 1.905 us |
+| step | bench/step.sp as it was then | reset, release at about 8.2 us, step at 8.905 us |
+| step_released | bench/step_released_event.sp, now bench/step.sp | counter released, step at 1.905 us |
 | supply | bench/supply_event.sp, supply.sp without the `.ic` file | counter released |
 
 step_released is measured by `python3 -m baftrip.measure step_released`, which is the step
 figure with BOR required low from the first point instead of a release before the step. The
-config adds a row step_assert_released (at most 3 clocks, 40 samples at ss_cold) for it.
+config added a row step_assert_released (at most 3 clocks, 40 samples at ss_cold) for it.
 
-## Commands
+## Commands of the prototype (commit cb68260)
 
 ```
 make cosim
@@ -172,3 +179,37 @@ transistor step with a released start was not rerun for this note (its operating
 are in the released-state note). The counter was simulated from the RTL only, not from the
 synthesised gate netlist. The supply bench's planted fault (short bias resistor) was not rerun
 with the event-driven counter.
+
+## In the sign-off
+
+The review found that BOR started low at the operating point, because d_cosim drives its output
+0 until the logic first runs, so every ramp run was refused ("BOR did not start asserted"). It
+also found that d_cosim drives an unknown state as 0, which read as BOR released, and that a
+clone path with a capital loads no logic while ngspice only warns. The subcircuit is now
+`bor_deglitch_event` beside the transistor `bor_deglitch`, and:
+
+- the logic's output is BOR inverted, 1 only when the counter's BOR is exactly 0, so an output
+  that the logic has not driven yet, or an unknown state, asserts BOR
+- a released start (`alterparam bor_deglitch_event released=1`) holds the BOR driver's input
+  through the operating point and the first nanosecond, until the logic drives it
+- `make cosim` stops on a project path with capitals, and the measurement fails a run whose log
+  shows that the logic did not load
+- the 10 us ramps instantiate `bor_top` and the 100 us ramps `bor_top_event`, chosen by an
+  `.if` on trise in the deck
+
+With these changes, on the commit that brought them into the sign-off (2026-12-22, three jobs
+on a shared machine, each command under `/usr/bin/time -v`):
+
+| Command | Figures | CPU |
+| --- | --- | --- |
+| `signoff sim signoff/baftrip.toml step --corner ss_cold` | 40 samples, 2.2792 to 2.2906 clocks, every sample released from the start | 898 s |
+| `signoff sim signoff/baftrip.toml ramp fall --corner tt,ss_cold,ff_hot` | ramp 1.1026 to 1.1030 V (100 us, event-driven) and 1.1999 V (10 us, transistors), fall 1.5218 to 1.7027 us | 1,583 s |
+
+Against the transistor counter (the sign-off run of e4cc172) the ramp figures agree within
+0.1 mV. Two fall figures moved by one bisection bracket: the static trip point came out 1 mV
+higher at ss_cold (1.07949 to 1.08049 V) and at ff_hot (1.07849 to 1.07949 V), and the delay,
+timed from the crossing of that trip point at 15 mV/us, grew by the 66 ns that 1 mV takes
+(1.6364 to 1.7027 us at ss_cold, 1.4550 to 1.5218 us at ff_hot). The bisection's last level
+lies within a fraction of a millivolt of the trip point, where the small change of load on DEC
+and PH1 can turn one decision. The fall figure's resolution is therefore that bracket, and the
+row keeps a margin of 2.3 us.
