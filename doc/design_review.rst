@@ -28,8 +28,9 @@ simulation time.
      - Plant 27 CaP units instead (trip 1.039 V, model release near 1.041 V), which fails the
        row at every corner.
      - The ``[[fault]]`` entry with ``tests/faults/cap_units_27.patch`` in
-       ``signoff/baftrip.toml``. On a patched copy the model's lowest release was 1.0347 V at tt
-       (model note).
+       ``signoff/baftrip.toml``. In the faults check of the CI run of bf47e77 the model's lowest
+       release fell to 1.031 to 1.037 V at the three corners, which fails
+       ``model_ramp_release``.
    * - 2
      - The layout fault was aimed at LVS, but ``baftrip.toml`` is of kind models and runs no DRC,
        LVS or extraction, so the drawn blocks would never be judged.
@@ -70,7 +71,9 @@ simulation time.
      - low
      - The model takes a systematic term from a run without mismatch at 1.080 V at each corner,
        and the systematic budget is 3 mV.
-     - ``model_agreement``, +0.20 mV at tt (model note).
+     - ``model_agreement``, +0.20 mV at tt in the CI run of bf47e77. The systematic term
+       comes from a run of the core held at 1.080 V, separate from the bisection that the
+       row compares with, so the row checks the model's gain, rail gain and residue.
    * - 7
      - Off VREF switches leak at the fast corner and 85 C. Through the 10 kohm source this droops
        VREF by up to 0.6 mV, which nothing in the budget carried.
@@ -89,10 +92,12 @@ simulation time.
        sequence is shorter. Every run starts from an operating point in PH1 with the bias
        running, and the trip bench steps at most 5 ns. The rows, corners and sample counts are
        unchanged. A charge tolerance of 1e-15 C stalled and was dropped, and so was a 5 ns step
-       in the whole-circuit benches, where one fall run stalled.
+       in the whole-circuit benches, where one fall run stalled. The step bench, the 100 us
+       ramps and the fall bench then took the counter as event-driven logic (rows 15 to 19), and
+       the step bench starts with it released by its logic.
      - The user and system time of the whole ``signoff run``, recorded in the README with its
-       run. The budget is still missed by about a factor of two and stays in
-       ``signoff/pending``.
+       run: 105 CPU minutes in the CI run of bf47e77. Row 16 keeps the machine dependence
+       open.
    * - 9
      - The fall bench took the trip point from its own 15 mV/us decisions, so a decision path
        that lags three clocks would trip 45 mV low and still read about 1.9 us.

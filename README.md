@@ -36,52 +36,83 @@ first release follows eight high decisions after it.
 
 ## Results
 
-All figures below come from the CI run of commit 2c78c90 in a fresh clone on this machine
-(`bash .ci/run` with an empty HOME, 2026-12-22, 8 cores), which ended SIGNOFF OPEN. Every
-transistor figure is the same as in the earlier CI run of b4fad19. The divider,
-preamplifier and latch are simulated from their capacitance extractions. The bias, clock
-generator and counter are not drawn and run as schematics (the counter as the kit's cell
-netlists), which is why signoff prints "on the schematic" for every transistor row. Mismatch rows
-use 40 fixed-seed samples at each listed corner.
+All figures below come from the CI run of commit bf47e77 in a fresh clone on this machine
+(`bash .ci/run` with an empty HOME, 2026-12-22, 8 cores), which ended SIGNOFF PASS. The divider,
+preamplifier and latch are simulated from their capacitance extractions. The bias and clock
+generator are not drawn and run as schematics, and so does the counter, as the kit's cell
+netlists in the function, supply and 10 us ramp runs and as event-driven logic behind kit cells
+in the step, 100 us ramp and fall runs (see the note on the event-driven counter). That is why
+signoff prints "on the schematic" for every transistor row. Mismatch rows use 40 fixed-seed
+samples at each listed corner.
 
 | Row | Limit | Figure | Worst corner | Status |
 | --- | --- | --- | --- | --- |
-| trip_spread, falling trip at 3 sigma | 1.060 to 1.100 V | 1.0732 to 1.0853 V | ff_hot | met |
-| trip_spread_stretch | 1.070 to 1.090 V | 1.0732 to 1.0853 V | ff_hot | met (stretch) |
-| step_assert, 1.20 V to 0.90 V, 40 samples | at most 3 clocks | 2.291 clocks | ss_cold | met |
-| ramp_release, 10 us and 100 us ramps | at least 1.05 V | 1.1026 V | ff_hot, 100 us | met |
-| fall_delay at 15 mV/us, from the run's own static trip | at most 4 us | 1.636 us | ss_cold | met |
-| supply_current | at most 10 uA | 8.27 uA | tt | met |
-| function_tt | 0 wrong states | 0 | tt | met |
-| function | 0 wrong states | 0 | every corner | met |
-| autozero_phase_margin | at least 60 deg | 101.8 deg | tt | met |
-| bias_startup | at most 5 us | 0.475 us | ss_cold | met |
-| noise, estimate from .noise | at most 1 mV | 0.359 mV | ff_hot | met (stretch) |
+| trip_spread, falling trip at 3 sigma | 1.060 to 1.100 V | 1.0732 to 1.0853 V | ff_hot | met, extracted core |
+| trip_spread_stretch | 1.070 to 1.090 V | 1.0732 to 1.0853 V | ff_hot | met (stretch), extracted core |
+| step_assert, 1.20 V to 0.90 V, 40 samples | at most 3 clocks | 2.291 clocks | ss_cold | met, schematic |
+| ramp_release, 10 us and 100 us ramps | at least 1.05 V | 1.1026 V | ff_hot, 100 us | met, schematic |
+| model_ramp_release, 1 ms ramps | at least 1.05 V | 1.0722 V | ff_hot | met, model |
+| fall_delay at 15 mV/us, from the run's own static trip | at most 4 us | 1.703 us | ss_cold | met, extracted core |
+| supply_current | at most 10 uA | 8.27 uA | tt | met, schematic |
+| model_agreement, model minus transistors | within 3 mV | +0.20 mV | tt | met, model and extracted core |
+| function_tt | 0 wrong states | 0 | tt | met, schematic |
+| function | 0 wrong states | 0 | every corner | met, schematic |
+| autozero_phase_margin | at least 60 deg | 101.8 deg | tt | met, schematic |
+| bias_startup | at most 5 us | 0.475 us | ss_cold | met, schematic |
+| noise, estimate from .noise | at most 1 mV | 0.359 mV | ff_hot | met (stretch), schematic |
 | logic_bench | 0 mismatches | 0 | RTL and gates | met |
 | logic_reset | 0 unknowns | 0 | RTL and gates | met |
-| model_ramp_release, model_agreement | at least 1.05 V, within 3 mV | none | | pending, model not built |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | 0, 989.09 ns, 0.09 ns | slow and fast Liberty, 5% derate | met |
 
-The trip point averages 1.0802 V at tt and ss_cold and 1.0793 V at ff_hot, with a sigma of 1.6 to 2.0 mV. The trip point is found by bisection of a held rail to a 1 mV bracket, and on three
-samples at each corner it agrees with the old 1 mV/us ramp within that resolution (see the
-trip-bisection note). The extracted trip point moved by at most 1 mV, one bracket, from the
-schematic's at the three corners without mismatch. The step bench starts its step at 1.905 us,
-the worst phase of a sweep over one clock at ss_cold (see the step-phase note), and the fall
-bench times its delay from the static trip point that the same run finds first. Both planted
-circuit faults fail their rows: a bias resistor a tenth as long raises the supply current to
-31 uA, and a counter that releases after seven high decisions fails its testbench. The layout
-fault fails LVS in the divider's own configuration.
+The trip point averages 1.0802 V at tt and ss_cold and 1.0793 V at ff_hot, with a sigma of 1.6
+to 2.0 mV. It is found by bisection of a held rail to a 1 mV bracket, and on three samples at
+each corner it agrees with the old 1 mV/us ramp within that resolution (see the trip-bisection
+note). The extracted trip point moved by at most 1 mV, one bracket, from the schematic's at the
+three corners without mismatch. The step bench starts with the counter released and steps at
+1.905 us, the worst phase of a sweep over one clock at ss_cold (see the step-phase note), and the
+fall bench times its delay from the static trip point that the same run finds first. The three
+planted circuit faults fail their rows: a bias resistor a tenth as long raises the supply current
+to 31 uA, a counter that releases after seven high decisions fails its testbench, and CaP built
+with 27 units lowers the model's lowest release on 1 ms ramps to 1.031 to 1.037 V. The layout fault fails LVS
+in the divider's own configuration.
 
-In that run one step sample (ss_cold, seed 1) started with BOR asserted, because its operating
-point did not keep the counter's forced released state. The step bench now starts in reset and
-waits for the release at about 8.2 us, as before, with the step at the same phase (8.905 us). All
-40 samples of the reworked bench were rerun at ss_cold with `signoff sim` on the commit that
-added it: 2.280 to 2.291 clocks, every sample with a figure. That change adds about 90 CPU
-minutes to the sign-off.
+### The model against the transistors
+
+The model (`baftrip/model.py`, see the model note) takes its parameters from block simulations
+that its bench makes at each corner, and runs 10,000 dies a corner. Each of its figures stands
+next to the transistor figure it can be compared with, both from the CI run named above.
+
+MODEL| Row | Limit | Figure | Worst corner | Status |
+| --- | --- | --- | --- | --- |
+| trip_spread, falling trip at 3 sigma | 1.060 to 1.100 V | 1.0732 to 1.0853 V | ff_hot | met, extracted core |
+| trip_spread_stretch | 1.070 to 1.090 V | 1.0732 to 1.0853 V | ff_hot | met (stretch), extracted core |
+| step_assert, 1.20 V to 0.90 V, 40 samples | at most 3 clocks | 2.291 clocks | ss_cold | met, schematic |
+| ramp_release, 10 us and 100 us ramps | at least 1.05 V | 1.1026 V | ff_hot, 100 us | met, schematic |
+| model_ramp_release, 1 ms ramps | at least 1.05 V | 1.0722 V | ff_hot | met, model |
+| fall_delay at 15 mV/us, from the run's own static trip | at most 4 us | 1.703 us | ss_cold | met, extracted core |
+| supply_current | at most 10 uA | 8.27 uA | tt | met, schematic |
+| model_agreement, model minus transistors | within 3 mV | +0.20 mV | tt | met, model and extracted core |
+| function_tt | 0 wrong states | 0 | tt | met, schematic |
+| function | 0 wrong states | 0 | every corner | met, schematic |
+| autozero_phase_margin | at least 60 deg | 101.8 deg | tt | met, schematic |
+| bias_startup | at most 5 us | 0.475 us | ss_cold | met, schematic |
+| noise, estimate from .noise | at most 1 mV | 0.359 mV | ff_hot | met (stretch), schematic |
+| logic_bench | 0 mismatches | 0 | RTL and gates | met |
+| logic_reset | 0 unknowns | 0 | RTL and gates | met |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | 0, 989.09 ns, 0.09 ns | slow and fast Liberty, 5% derate | met |
+
+The model's spread is a little wider than the 40 transistor samples show, and its lowest release
+over 10,000 dies on a 1 ms ramp lies 22 mV or more above the specification's 1.05 V. On the
+100 us ramps the transistors release near 1.103 V, because the rail climbs 24 mV during the
+eight high decisions that release needs. On a 1 ms ramp it climbs only 2.4 mV in that time.
 
 The counter goes through the kit's stock OpenROAD flow (`make flow`) on a 110 x 110 um die, and
 the flow's own reports give no violation and the slacks above (see the counter-flow note). The
-open items are listed in `signoff/pending`: the model and its fault, and the simulation budget.
+datasheet (`doc/datasheet.md`) gives the figures for integration, with its plots.
+
+`signoff/pending` holds no row. Two cases stay open in the design review: row 11, because BOR
+keeps its last state when CLK stops and no clock-loss detector is built, and row 16, because the
+sign-off's CPU time depends on the machine (see Simulation cost).
 
 ## Layout
 
@@ -137,6 +168,8 @@ every failure stands in `signoff/pending`, which `make test` prints at the end.
 | `make sim` | Finds the trip point of the core at typical by bisection of a held rail and prints each decision as it is made (about 20 CPU s) |
 | `make sim-function` | Runs the whole circuit at typical through the function sequence and prints when BOR asserts and releases (about 11 CPU minutes) |
 | `make rtl` | Runs the counter's testbench on the RTL and on the synthesised gates in Icarus |
+| `make pictures` | Draws the layout pictures in `doc/` from the GDS, the counter's from the flow's |
+| `make datasheet` | Makes the datasheet's plots in `doc/` from a sign-off run folder, named by `DATASHEET_RUN_NAME` |
 | `make test` | Runs the pytest suite and the whole sign-off: `signoff run` on the divider, preamplifier and latch configurations and on `signoff/baftrip.toml`, each under `/usr/bin/time -v` |
 | `make trip-compare` | Outside CI: the trip point by bisection and by a 1 mV/us ramp on three samples at each corner |
 | `make step-phase` | Outside CI: the rail step started anywhere in one clock at ss_cold, for the worst phase |
@@ -155,36 +188,39 @@ PDK come with the machine image.
 | `layout/` | The klayout.db script that draws the divider, preamplifier and latch from the kit's PCells |
 | `rtl/` | The deglitch counter and its self-checking testbench |
 | `bench/` | ngspice testbenches, one for each figure of the specification |
-| `baftrip/` | The measurements that read the benches' waveforms, and the counter's released state |
+| `baftrip/` | The measurements that read the benches' waveforms, the counter's released state, and the model with its bench |
 | `signoff/` | The sign-off configurations (the monitor and its three drawn blocks), the locked limits and the pending list |
 | `sweeps/` | The configuration of the sweeps that run outside CI |
 | `tests/` | pytest tests, test inputs (`cases/`) and the planted faults (`faults/`) |
-| `doc/` | The design review, the corner crossings, the layout pictures and notes on each design failure met |
+| `doc/` | The datasheet, the design review, the corner crossings, the layout pictures and notes on each design failure met |
 
 ## Simulation cost
 
-The same CI run spent 364 CPU minutes (21,731 s user and 82 s system from `/usr/bin/time -v`) in
-`signoff run signoff/baftrip.toml`, faults and the counter's flow included, and took 52 minutes
-of wall time on 8 cores. The three block configurations took under a minute each. The limit is
-150 CPU minutes, so that a CI machine with two cores finishes within its 120 minutes. The run is
-about two and a half times over it, and the budget stays on the pending list. The split by bench
-below is from the CI run of b4fad19, before the step bench went back to a start in reset.
+The CI run of bf47e77 spent 105 CPU minutes (6,260 s user and 62 s system from
+`/usr/bin/time -v`) in `signoff run signoff/baftrip.toml`, faults, the model and the counter's
+flow included, and took 19.4 minutes of wall time on 8 cores. The three block configurations
+took under 20 CPU s each, and the whole of `.ci/run` 19.8 minutes. The limit is 150 CPU minutes,
+so that a CI machine with two cores finishes within its 120 minutes.
 
-| Bench | Runs | CPU minutes | Clocks a run |
+| Bench | Runs | CPU minutes | Counter |
 | --- | --- | --- | --- |
-| trip (core alone) | 120 | 92 | 6.2 |
-| step (whole circuit) | 40 | 68 | 4.4 in that run, 11.3 now |
-| ramp | 6 | 80 | 16 to 76 |
-| function | 3 | 39 | 41.2 |
-| fall | 3 | 26 | about 25 |
-| supply, with its fault rerun | 2 | 16 | 21.6 |
+| trip (core alone) | 120 | 37 | none |
+| ramp | 6 | 18 | transistors (10 us), event-driven (100 us) |
+| function | 3 | 17 | transistors |
+| step | 40 | 12 | event-driven, released start |
+| model | 3 | 6 | none |
+| fall | 3 | 4 | event-driven |
+| supply | 1 | 3 | transistors |
+| faults (supply, counter testbench, model) | 3 | about 8 | |
+| flow, rtl, stability, startup, noise | 13 | about 1 | |
 
 The CPU minutes of each bench are the summed wall times of its runs, one ngspice thread each,
-with eight running at once, which loads each run by about a third against a quiet machine. A
-clock of the core alone costs 5 to 7 CPU s and a clock of the whole circuit 15 to 21, because the
-deglitch counter's 208 kit-cell transistors join every Newton iteration. The trip row (120 core
-runs) and the whole-circuit rows (step, ramp, function, fall and supply, about 700 clocks) each
-need more than half of the budget on their own. The levers that were measured, the attempts that
-failed and what would close the budget are in the simulation-budget note. The counter as event-driven
-logic cut a whole-circuit clock to 45% of its cost with the same decisions and BOR edges within
-0.5 ns, outside the sign-off (see the note on the event-driven counter).
+with eight running at once. Two changes brought the run from 364 CPU minutes (CI run of
+2c78c90) to 105. The step bench, the 100 us ramps and the fall bench simulate the counter as
+event-driven logic behind kit cells, which costs 45% as much a clock, and the step bench starts
+with the counter released by its logic instead of waiting 8 us for a release (see the note on
+the event-driven counter and rows 15 to 19 of the design review). The rest is the machine: the
+same work cost 183 CPU minutes on this machine before those changes, and one trip run took 17.8
+CPU s here against 44 s on the machine of the earlier CI runs. On a machine as slow as that one
+the run would need about 250 CPU minutes, which row 16 of the design review keeps open (see the
+simulation-budget note).

@@ -110,3 +110,27 @@ still need about 160. Closing it needs that change and a cheaper trip run as wel
 truncation factor above 7 once a population of runs shows that it does not stall. The plan
 simulates the counter as transistors at every corner, so that change is the plan's to make, and
 the budget stays open until then.
+
+## The CI run of bf47e77
+
+The step bench, the 100 us ramps and the fall bench now simulate the counter as event-driven
+logic behind kit cells, and the step bench starts with the counter released by its logic (the
+note on the event-driven counter, rows 15 to 19 of the design review). The CI run of bf47e77, in
+a fresh clone on this machine with 8 cores, took 6,260 s user and 62 s system, **105 CPU
+minutes**, for `signoff run signoff/baftrip.toml` with the model bench and its fault added, in
+19.4 minutes of wall time, and ended SIGNOFF PASS. The split by bench is in the README.
+
+| Bench | Before (run of e4cc172 on this machine) | CI run of bf47e77 |
+| --- | --- | --- |
+| step | 73 | 12 |
+| ramp | 37 | 18 |
+| fall | 12 | 4 |
+| model and its fault | not built | about 11 |
+| everything else | 61 | about 60 |
+| whole sign-off | 183 | 105 |
+
+The budget holds on this machine with 45 CPU minutes to spare. On the machine of the CI runs of
+b4fad19 and 2c78c90, where one trip run took 2.4 times as long, the same run would need about
+250 CPU minutes. That case stays open as row 16 of the design review. The levers left are the
+trip row (37 minutes for 120 core runs) and the function row (17 minutes, with the transistor
+counter at every corner).

@@ -1,0 +1,188 @@
+# Baftrip brown-out monitor
+
+Baftrip watches the 1.2 V core rail of a chip on IHP SG13G2 and asserts BOR while the rail is
+below 1.080 V. It runs from the rail it watches, from 0.90 V to 1.32 V and from -40 C to 85 C,
+needs no trim, and draws about 8 uA. The trip point is set by a ratio of capacitors and a 0.500 V
+reference, so it does not move with the unit capacitance, the process or the temperature.
+
+Once per clock a capacitive divider weighs the rail against the reference, a preamplifier with
+input offset storage amplifies the difference, and a StrongARM latch decides. A small counter
+turns the decisions into BOR: two consecutive low decisions assert it and eight consecutive high
+ones release it. A single low decision, from a short sag during a frame, leaves BOR released.
+
+## Block diagram
+
+```
+                    VREF (0.500 V)
+                      |
+ VDD ----------> bor_divider --XP,XN--> bor_preamp --OUTN,OUTP--> bor_latch --DEC--> bor_deglitch --> BOR
+                  ^      ^               ^      ^                   ^         |       ^    ^    ^
+                  |      |               |      |                   |         +-> DEC |    |    |
+                 PH1    PH2            PH1E   NBIAS               STROBE              PH1 BIAS_OK RST_N
+                  |      |               |      |                   |                  |    |
+ CLK (1 MHz) --> bor_clockgen -----------+------|-------------------+------------------+    |
+                                                |                                           |
+                                             bor_bias --------------------------------------+
+```
+
+During PH1 the preamplifier sits in unity feedback and stores its own offset on the top plates
+(XP, XN) of the divider, while the bottom plates sample the rail and ground. During PH2 the
+bottom plates swap, and the top plates step by
+
+    V(XP) - V(XN) = (2 Cb VREF - Ca (VDD1 + VDD2)) / CT
+
+where VDD1 is the rail at the sampling instant (PH1E falling) and VDD2 the rail at the strobe.
+With Ca of 25 units and Cb of 54 units on each side, the step changes sign at
+VDD = VREF x Cb/Ca = 0.500 V x 54/25 = 1.080 V. The preamplifier's offset reaches the rail
+divided by (A+1) and by the rail gain G = 2 Ca/CT (about 0.52), and the latch offset divided by
+A and G.
+
+## Pins
+
+| Pin | Direction | Description |
+| --- | --- | --- |
+| VDD | supply | The monitored core rail, which is also the monitor's supply, 0.90 to 1.32 V |
+| VSS | supply | Ground |
+| VREF | input | 0.500 V reference, source impedance up to 10 kohm |
+| CLK | input | 1 MHz clock, 50% duty cycle, swinging between VSS and VDD |
+| RST_N | input | Power-on reset, active low, swinging between VSS and VDD. Low asserts BOR and clears the count |
+| BOR | output | Brown-out reset, active high, swinging between VSS and VDD |
+| DEC | output | Test output: the latest decision, high when the rail was above the trip point |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+| --- | --- | --- | --- | --- |
+| Rail (VDD) | 0.90 | 1.20 | 1.32 | V |
+| Junction temperature | -40 | 27 | 85 | C |
+| VREF | | 0.500 | | V |
+| VREF source impedance | | | 10 | kohm |
+| CLK frequency | | 1 | | MHz |
+| CLK duty cycle | | 50 | | % |
+| CLK and RST_N edges (10% to 90%) | | 1 | | ns |
+| CLK and RST_N source impedance | | | 1 | kohm |
+| Load on BOR and on DEC | | | 50 | fF |
+
+The benches drive CLK and RST_N through 1 kohm with 1 ns edges, VREF through 10 kohm and the
+rail through 1 ohm. Larger source impedances or loads were not simulated.
+
+## Electrical characteristics
+
+Every figure below comes from the CI run of commit bf47e77 (`bash .ci/run` in a fresh clone,
+2026-12-22), which ended SIGNOFF PASS. The divider, preamplifier and latch are simulated from
+their capacitance extractions, and the bias and clock generator from their schematics, so the
+source column says "extracted core" where the drawn blocks decide the figure. The counter runs
+as the kit's cell netlists in the function, supply and 10 us ramp runs, and as its RTL in
+ngspice's event-driven simulator behind kit cells in the step, 100 us ramp and fall runs.
+Mismatch figures use 40 fixed-seed samples at each listed corner. Minimum and maximum are taken
+over the three corners below, typical is the tt figure.
+
+| Corner | MOS | Rail | Temperature | Resistors and capacitors |
+| --- | --- | --- | --- | --- |
+| tt | typical | 1.20 V | 27 C | typical |
+| ss_cold | slow | 0.90 V | -40 C | worst case |
+| ff_hot | fast | 1.32 V | 85 C | best case |
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source |
+| --- | --- | --- | --- | --- | --- | --- |
+| Falling trip point, mean | 40 samples a corner | 1.0793 | 1.0802 | 1.0802 | V | extracted core |
+| Falling trip point, sigma | 40 samples a corner | 1.61 | 1.71 | 2.01 | mV | extracted core |
+| Falling trip point, mean minus 3 sigma | 40 samples a corner | 1.0732 | 1.0751 | 1.0753 | V | extracted core |
+| Falling trip point, mean plus 3 sigma | 40 samples a corner | 1.0850 | 1.0853 | 1.0853 | V | extracted core |
+| Release, rising ramp 0.90 to 1.20 V in 100 us | starting in reset | 1.1026 | 1.1028 | 1.1030 | V | schematic |
+| Release, rising ramp 0.90 to 1.20 V in 10 us | starting in reset | 1.1999 | 1.1999 | 1.1999 | V | schematic |
+| Assertion after a step from 1.20 to 0.90 V | ss_cold, 40 samples, worst phase | 2.279 | | 2.291 | clocks | schematic |
+| Assertion delay, rail falling at 15 mV/us | from the crossing of the static trip point | 1.522 | 1.565 | 1.703 | us | extracted core |
+| Supply current, BOR released | tt only | | 8.27 | | uA | schematic |
+| Rail-referred noise sigma | estimate from .noise | 0.250 | 0.299 | 0.359 | mV | schematic |
+| Bias start-up, to within 5% | from zero current | 0.342 | 0.418 | 0.475 | us | schematic |
+| Preamplifier phase margin in offset storage | | 101.8 | 101.8 | 104.2 | deg | schematic |
+| Low decisions to assert BOR | consecutive | | 2 | | | RTL and gates |
+| High decisions to release BOR | consecutive | | 8 | | | RTL and gates |
+
+The model (`baftrip/model.py`) decides clock by clock with its parameters taken from block
+simulations at each corner, and runs 10,000 dies a corner through 1 ms ramps from reset with
+noise drawn for every decision. Its block simulations, in the same CI run, read the extracted
+divider, preamplifier and latch.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source |
+| --- | --- | --- | --- | --- | --- | --- |
+| Release, rising ramp 0.90 to 1.20 V in 1 ms | lowest of 10,000 dies | 1.0722 | 1.0746 | 1.0756 | V | model |
+| Release, rising ramp in 1 ms | mean of 10,000 dies | 1.0817 | 1.0825 | 1.0825 | V | model |
+| Assertion, falling ramp 1.20 to 0.90 V in 1 ms | over 10,000 dies | 1.0689 | 1.0795 | 1.0872 | V | model |
+| Falling trip point, mean minus 3 sigma | 10,000 dies | 1.0727 | 1.0745 | 1.0751 | V | model |
+| Falling trip point, mean plus 3 sigma | 10,000 dies | 1.0852 | 1.0857 | 1.0857 | V | model |
+| Dies with the trip point within 1.060 to 1.100 V | 10,000 dies | | 100 | | % | model |
+| Model trip point minus the transistors' | no mismatch | 0.01 | 0.20 | 0.21 | mV | model against extracted core |
+
+The typical assertion figure on the falling ramp is the mean over the dies at tt, and its
+minimum and maximum are the extremes over every die and corner.
+
+![A 1 ms ramp in the model](datasheet-model-ramp.png)
+
+The release on a 10 us ramp comes 8 high decisions after the rail passes the trip point, which
+is after the ramp has reached 1.20 V. On a 100 us ramp the rail climbs 24 mV in those 8 us, so
+BOR is released near 1.103 V. The noise figure is an estimate from .noise, because ngspice has
+no periodic noise analysis and its devices are silent in a transient run.
+
+The plots below are made by `make datasheet` (`scripts/datasheet_plots.py`) from the run folder
+of the same CI run.
+
+![Trip point histograms](datasheet-trip.png)
+
+![Decisions against the rail](datasheet-decisions.png)
+
+The drawn core is shown below (divider, preamplifier and latch, from `make pictures`). The
+divider is 7524 um2, the preamplifier 997 um2 and the latch 423 um2. The counter is placed
+and routed by the kit's OpenROAD flow on a 110 x 110 um die.
+
+| Divider | Preamplifier | Latch | Counter |
+| --- | --- | --- | --- |
+| ![divider](layout-divider.png) | ![preamplifier](layout-preamp.png) | ![latch](layout-latch.png) | ![counter](layout-counter.png) |
+
+## Timing
+
+All phases derive from CLK in the clock generator.
+
+| Time after CLK rises | Event |
+| --- | --- |
+| 0 | STROBE rises and the latch decides on the amplified PH2 step, within 6.6 ns at every corner (the latch's own configuration) |
+| td, about 100 ns at tt | STROBE and PH2 fall. PH1 and PH1E rise after a non-overlap gap. The counter samples DEC on this PH1 edge |
+| 500 ns (CLK falls) | PH1E falls (the sampling instant), then PH1 falls and PH2 rises |
+
+A decision weighs the mean of the rail at the sampling instant and at the next strobe, and the
+counter acts on it at td after that strobe. A rail step that arrives just after a sampling
+instant is therefore first counted about 1.1 us later, and BOR asserts on the second low
+decision, about 2.3 clocks after the step. The plot below shows a 0.4 us glitch to 0.90 V that
+spans one sampling instant: it gives exactly one low decision, and BOR stays released.
+
+![Phases around a glitch](datasheet-phases.png)
+
+Through the whole function sequence (release after reset, two frame sags to 1.12 V, the glitch,
+a 10 us dip to 0.90 V and recovery) BOR is in the expected state at every PH1 edge at every
+corner. It asserts on the second low decision of the dip and is released eight decisions after
+the rail recovers.
+
+![BOR through the function sequence](datasheet-function.png)
+
+## Application notes
+
+The clock must run whenever the rail is above 0.90 V. The counter moves only on PH1 edges, so
+with CLK stopped BOR keeps its last state however low the rail falls. A clock source that
+stops on a sagging rail therefore hides the brown-out, and the monitor has no clock-loss
+detector.
+
+VREF is sampled onto the Cb banks every clock and sees the same charge whatever the decision,
+so its source impedance adds no decision-dependent error. The reference must settle within PH2
+(about 450 ns) through that impedance. The benches use 10 kohm. At the fast corner and 85 C the
+off switches on VREF leak about 30 nA, which lowers VREF by about 0.3 mV through 10 kohm. The
+trip point follows VREF times Cb/Ca, so it falls by about 0.6 mV, and a stiffer reference
+gives that margin back.
+
+The rail is the monitor's supply as well as its input, and the divider samples it twice per
+clock. Noise on the rail faster than the clock is not averaged. Decouple the rail at the
+monitor as for any other core logic, so that the rail at the monitor is the rail the core sees.
+
+RST_N must be low while the chip's power-on reset is active. BOR then stays asserted until
+eight high decisions have been made after RST_N rises, so the first release comes about 8 us
+after the rail is above the trip point.
