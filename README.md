@@ -186,7 +186,7 @@ PDK come with the machine image.
 | --- | --- |
 | `netlist/` | One hand-written SPICE subcircuit for each analog block, plus `bor_core` and `bor_top` |
 | `layout/` | The klayout.db script that draws the divider, preamplifier and latch from the kit's PCells |
-| `rtl/` | The deglitch counter and its self-checking testbench |
+| `rtl/` | The deglitch counter, its self-checking testbench and its wrapper for ngspice's event-driven simulation |
 | `bench/` | ngspice testbenches, one for each figure of the specification |
 | `baftrip/` | The measurements that read the benches' waveforms, the counter's released state, and the model with its bench |
 | `signoff/` | The sign-off configurations (the monitor and its three drawn blocks), the locked limits and the pending list |

@@ -151,9 +151,10 @@ All phases derive from CLK in the clock generator.
 | 500 ns (CLK falls) | PH1E falls (the sampling instant), then PH1 falls and PH2 rises |
 
 A decision weighs the mean of the rail at the sampling instant and at the next strobe, and the
-counter acts on it at td after that strobe. A rail step that arrives just after a sampling
-instant is therefore first counted about 1.1 us later, and BOR asserts on the second low
-decision, about 2.3 clocks after the step. The plot below shows a 0.4 us glitch to 0.90 V that
+counter acts on it at td after that strobe. A rail step that the next strobe still weighs high
+is first seen a clock later, and BOR asserts on the second low decision. At the worst phase,
+found by a sweep over one clock at ss_cold, BOR asserts 2.29 clocks after a step from 1.20 to
+0.90 V. The plot below shows a 0.4 us glitch to 0.90 V that
 spans one sampling instant: it gives exactly one low decision, and BOR stays released.
 
 ![Phases around a glitch](datasheet-phases.png)
