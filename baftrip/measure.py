@@ -178,27 +178,14 @@ def released_until(waves, when):
     return not np.any(waves["bor"][early] > 0.5 * waves["vdd"][early])
 
 
-def released_before(waves, when):
-    """True when BOR is released once before when and stays low until then."""
-    edges = crossings(waves, "bor", rising=False)
-    if not edges or edges[0] >= when:
-        return False
-    after = (waves.time >= edges[0] + 1e-9) & (waves.time <= when)
-    return not np.any(waves["bor"][after] > 0.5 * waves["vdd"][after])
+def step_figures(waves, events):
+    """Clocks from the rail step to BOR, in a run that starts with the counter released.
 
-
-def step_figures(waves, events, released_start=False):
-    """Clocks from the rail step to BOR.
-
-    A run that starts in reset must see BOR released before the step, and one that starts with
-    the counter released must keep BOR low from its first point.
+    BOR must stay low from the first point until the step, after at least one valid high decision.
     """
     step = events["step_start"]
-    if released_start:
-        if not released_until(waves, step):
-            return {}, "BOR was not released from the start until the step"
-    elif not released_before(waves, step):
-        return {}, "BOR was not released before the step"
+    if not released_until(waves, step):
+        return {}, "BOR was not released from the start until the step"
     before = [decision for decision in decisions(waves) if decision.time < step]
     if not before or not all(decision.good for decision in before):
         return {}, "no valid high decision was made before the step"
@@ -315,8 +302,6 @@ BENCHES = {
     "trip": (DECISION_SIGNALS, [], lambda waves, events: trip_figures(waves)),
     "trip_ramp": (DECISION_SIGNALS, [], lambda waves, events: trip_ramp_figures(waves)),
     "step": (DECISION_SIGNALS + ["bor"], ["step_start"], step_figures),
-    "step_released": (DECISION_SIGNALS + ["bor"], ["step_start"],
-                      lambda waves, events: step_figures(waves, events, released_start=True)),
     "ramp": (["vdd", "bor"], ["ramp_start"], ramp_figures),
     "fall": (DECISION_SIGNALS + ["bor"], ["bisection_end", "fall_start"], fall_figures),
     "supply": (["vdd", "bor", "isupply"], ["average_start"], supply_figures),

@@ -14,6 +14,8 @@ from baftrip import measure, model
 from baftrip.netlist_caps import NetlistError, input_wiring, read_divider, read_file, unit_geometries
 
 ROOT = Path(__file__).resolve().parent.parent
+CORE = ROOT / "netlist" / "bor_core.sp"
+STIMULUS = ROOT / "bench" / "stimulus.inc"
 RAIL_AT_TRIP = 1.080
 VREF_SOURCE_OHMS = 10e3
 PREAMP_SAMPLES = 100
@@ -25,6 +27,7 @@ LATCH_SPAN = 0.04
 TRIP_LOW, TRIP_HIGH = 0.984, 1.176
 TRIP_DECISIONS = 10
 
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
 
 
@@ -35,9 +38,8 @@ class BenchError(Exception):
 # Running ngspice
 
 def write_spiceinit(folder):
-    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    lines += [f"osdi {osdi / name}" for name in OSDI]
+    lines += [f"osdi {KIT / 'osdi' / name}" for name in OSDI]
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
@@ -329,13 +331,7 @@ def trip_deck(head_text, low, high, decisions):
     stop = (decisions + 0.5) * 1e-6
     return head_text + f"""
 vsupply supply 0 dc {0.5 * (low + high)}
-rsupply supply vdd 1
-cdecap vdd 0 10n
-vrefsource refsource 0 {{vref}}
-rref refsource vref 10k
-vclockshape clockshape 0 pulse(1 0 500n 1n 1n 499n 1u)
-bclock clocksource 0 v=v(clockshape)*v(vdd)
-rclock clocksource clk 1k
+.include {STIMULUS}
 
 xcore vdd 0 vref clk dec bias_ok ph1 bor_core
 xdecload dec 0 cparasitic c=50f
@@ -389,7 +385,6 @@ def corner_parameters(folder, header, netlist, vref, temperature):
     header_text = read_file(header)
     netlist_text = read_file(netlist)
     plain = head("Baftrip model block", header, netlist)
-    core = ROOT / "netlist" / "bor_core.sp"
 
     shapes = unit_geometries(netlist_text)
     units = run_deck(folder, "units", unit_deck(plain, shapes))
@@ -412,7 +407,7 @@ def corner_parameters(folder, header, netlist, vref, temperature):
         raise BenchError(f"the AC rail gain {rail_gain_ac:.4f} is above 2 Ca/CT of the netlist")
     ct = divider.ct + gate_load
 
-    systematic = run_deck(folder, "systematic", head("Baftrip model block", header, netlist, [core])
+    systematic = run_deck(folder, "systematic", head("Baftrip model block", header, netlist, [CORE])
                           + SYSTEMATIC_DECK.format(rail=RAIL_AT_TRIP, vref=vref, stop="3.05u"))
     residual2, residual3, resolve, sampling = need(
         systematic, ["residual2", "residual3", "resolve", "sampling"], "systematic")
@@ -462,12 +457,11 @@ def corner_parameters(folder, header, netlist, vref, temperature):
 
 
 def kit_capacitor_library():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models/capacitors_mod_mismatch.lib"
+    return KIT / "models" / "capacitors_mod_mismatch.lib"
 
 
 def transistor_trip(folder, header, netlist):
-    core = ROOT / "netlist" / "bor_core.sp"
-    text = trip_deck(head("Baftrip model comparison trip", header, netlist, [core]), TRIP_LOW, TRIP_HIGH,
+    text = trip_deck(head("Baftrip model comparison trip", header, netlist, [CORE]), TRIP_LOW, TRIP_HIGH,
                      TRIP_DECISIONS)
     run_deck(folder, "trip", text)
     waves = measure.read_waves(folder / "trip.dat", measure.DECISION_SIGNALS)

@@ -6,15 +6,13 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from baftrip import measure  # noqa: E402
+from baftrip import events, measure  # noqa: E402
 
 SIGNALS = ["vdd", "bor", "dec", "ph1", "ph1e", "strobe", "bias_ok"]
 
 
 def edges(waves, after):
-    found = [(when, "rise") for when in measure.crossings(waves, "bor", rising=True, after=after)]
-    found += [(when, "fall") for when in measure.crossings(waves, "bor", rising=False, after=after)]
-    return sorted(found)
+    return [(when, word) for when, _, word in events.events(waves) if when > after]
 
 
 def clock_delay(waves, when):

@@ -172,16 +172,16 @@ def bor_waves(rail, bor, stop):
     return time, {"vdd": vdd, "bor": bor(time) * vdd, "ph1": ((np.mod(time, 1e-6) > 0.1e-6) & (np.mod(time, 1e-6) < 0.5e-6)) * vdd}
 
 
-def step_waves(released=True, low_before=False):
-    """The step deck: reset, release after eight highs at 8.1 us, step at 8.905 us."""
-    step = 8.905e-6
+def step_waves(asserted_at_start=False, low_before=False):
+    """The step deck: counter released from the start, step at 1.905 us."""
+    step = 1.905e-6
 
     def rail(time):
         return np.where(time < step, 1.2, np.maximum(0.9, 1.2 - (time - step) * 3e6))
 
-    signals, time = clocked_waves(rail, 13e-6, decide=lambda value: value > (1.25 if low_before else 1.08))
+    signals, time = clocked_waves(rail, 6e-6, decide=lambda value: value > (1.25 if low_before else 1.08))
     signals = bias_at_start(signals, time)
-    bor = np.where((time < 8.1e-6) | (time > step + 2.2e-6), 1.0, 0.0 if released else 1.0)
+    bor = np.where((time > step + 2.2e-6) | (asserted_at_start & (time < 0.5e-6)), 1.0, 0.0)
     signals["bor"] = bor * signals["vdd"]
     return time, signals, {"step_start": step}
 
@@ -193,34 +193,18 @@ def test_step_counts_clocks(tmp_path):
     assert figures["assert_clocks"] == pytest.approx(2.2, abs=0.01)
 
 
-def test_step_needs_a_release_first(tmp_path):
-    time, signals, events = step_waves(released=False)
+def test_step_refuses_bor_asserted_at_first(tmp_path):
+    time, signals, events = step_waves(asserted_at_start=True)
     waves = measure.read_waves(write(tmp_path / "step.dat", time, signals), ["vdd", "bor"])
     figures, why = measure.step_figures(waves, events)
-    assert figures == {} and "released" in why
+    assert figures == {} and "from the start" in why
 
 
 def test_step_needs_high_decisions_before_it(tmp_path):
     time, signals, events = step_waves(low_before=True)
-    signals["bor"] = np.where((time > 8.1e-6) & (time < 11e-6), 0.0, 1.0) * signals["vdd"]
     waves = measure.read_waves(write(tmp_path / "step.dat", time, signals), ["vdd", "bor"])
     figures, why = measure.step_figures(waves, events)
     assert figures == {} and "high decision" in why
-
-
-def test_released_start_counts_clocks(tmp_path):
-    time, signals, events = step_waves()
-    signals["bor"] = np.where(time > events["step_start"] + 2.2e-6, 1.0, 0.0) * signals["vdd"]
-    waves = measure.read_waves(write(tmp_path / "step.dat", time, signals), ["vdd", "bor"])
-    figures, why = measure.step_figures(waves, events, released_start=True)
-    assert figures["assert_clocks"] == pytest.approx(2.2, abs=0.01)
-
-
-def test_released_start_refuses_bor_asserted_at_first(tmp_path):
-    time, signals, events = step_waves()
-    waves = measure.read_waves(write(tmp_path / "step.dat", time, signals), ["vdd", "bor"])
-    figures, why = measure.step_figures(waves, events, released_start=True)
-    assert figures == {} and "from the start" in why
 
 
 def test_ramp_takes_the_first_release(tmp_path):

@@ -51,8 +51,9 @@ the new subcircuit, included the model file and ran three benches:
 | step_released | bench/step_released_event.sp, now bench/step.sp | counter released, step at 1.905 us |
 | supply | bench/supply_event.sp, supply.sp without the `.ic` file | counter released |
 
-step_released is measured by `python3 -m baftrip.measure step_released`, which is the step
-figure with BOR required low from the first point instead of a release before the step. The
+step_released was measured by `python3 -m baftrip.measure step_released`, which is the step
+figure with BOR required low from the first point instead of a release before the step. That is
+now the `step` measurement, and the reset-start form is gone with the reset-start deck. The
 config added a row step_assert_released (at most 3 clocks, 40 samples at ss_cold) for it.
 
 ## Commands of the prototype (commit cb68260)
