@@ -243,7 +243,7 @@ vclockshape clockshape 0 pulse(1 0 500n 1n 1n 499n 1u)
 bclock clocksource 0 v=v(clockshape)*v(vdd)
 rclock clocksource clk 1k
 
-xcore vdd 0 vref clk dec bias_ok ph1 bor_core
+xcore vdd 0 vref clk dec bias_ok ph1 clk_ok bor_core
 xdecload dec 0 cparasitic c=50f
 
 .control
@@ -333,7 +333,7 @@ def trip_deck(head_text, low, high, decisions):
 vsupply supply 0 dc {0.5 * (low + high)}
 .include {STIMULUS}
 
-xcore vdd 0 vref clk dec bias_ok ph1 bor_core
+xcore vdd 0 vref clk dec bias_ok ph1 clk_ok bor_core
 xdecload dec 0 cparasitic c=50f
 
 .control

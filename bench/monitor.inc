@@ -1,6 +1,7 @@
 * Baftrip netlists for the benches
 .include ../netlist/bor_bias.sp
 .include ../netlist/bor_clockgen.sp
+.include ../netlist/bor_clockwatch.sp
 .include ../netlist/bor_divider.sp
 .include ../netlist/bor_preamp.sp
 .include ../netlist/bor_latch.sp

@@ -7,7 +7,7 @@ Baftrip falling trip point by bisection of a held rail
 vsupply supply 0 dc 1.08
 .include stimulus.inc
 
-xcore vdd 0 vref clk dec bias_ok ph1 bor_core
+xcore vdd 0 vref clk dec bias_ok ph1 clk_ok bor_core
 xdecload dec 0 cparasitic c=50f
 
 .control

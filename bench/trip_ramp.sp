@@ -7,7 +7,7 @@ Baftrip falling trip point on a 1 mV/us rail ramp
 vsupply supply 0 pwl(0 1.105 5u 1.105 7u 1.095 47u 1.055)
 .include stimulus.inc
 
-xcore vdd 0 vref clk dec bias_ok ph1 bor_core
+xcore vdd 0 vref clk dec bias_ok ph1 clk_ok bor_core
 xdecload dec 0 cparasitic c=50f
 
 .control
