@@ -22,7 +22,7 @@ xdecload dec 0 cparasitic c=50f
 .control
 set wr_singlescale
 set wr_vecnames
-save vdd bor dec xdut.bias_ok xdut.ph1 xdut.xcore.ph1e xdut.xcore.strobe
+save vdd bor dec clk xdut.clk_ok xdut.bias_ok xdut.ph1 xdut.xcore.ph1e xdut.xcore.strobe
 echo "event bisection_end $&bisection_end"
 echo "event fall_start $&fall_start"
 
@@ -69,10 +69,12 @@ resume
 let vdd = v(vdd)
 let bor = v(bor)
 let dec = v(dec)
+let clk = v(clk)
+let clk_ok = v(xdut.clk_ok)
 let ph1 = v(xdut.ph1)
 let ph1e = v(xdut.xcore.ph1e)
 let strobe = v(xdut.xcore.strobe)
 let bias_ok = v(xdut.bias_ok)
-wrdata fall.dat vdd bor dec ph1 ph1e strobe bias_ok
+wrdata fall.dat vdd bor dec clk clk_ok ph1 ph1e strobe bias_ok
 .endc
 .end

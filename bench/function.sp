@@ -23,7 +23,7 @@ xdecload dec 0 cparasitic c=50f
 .control
 set wr_singlescale
 set wr_vecnames
-save vdd bor dec xdut.bias_ok xdut.ph1 xdut.xcore.ph1e xdut.xcore.strobe
+save vdd bor dec clk xdut.clk_ok xdut.bias_ok xdut.ph1 xdut.xcore.ph1e xdut.xcore.strobe
 
 * Expected BOR at each PH1 edge: asserted in reset, released from the eighth high decision,
 * released through the sags and the glitch, asserted from the second low decision of the dip,
@@ -38,10 +38,12 @@ tran 2n 41.2u
 let vdd = v(vdd)
 let bor = v(bor)
 let dec = v(dec)
+let clk = v(clk)
+let clk_ok = v(xdut.clk_ok)
 let ph1 = v(xdut.ph1)
 let ph1e = v(xdut.xcore.ph1e)
 let strobe = v(xdut.xcore.strobe)
 let bias_ok = v(xdut.bias_ok)
-wrdata function.dat vdd bor dec ph1 ph1e strobe bias_ok
+wrdata function.dat vdd bor dec clk clk_ok ph1 ph1e strobe bias_ok
 .endc
 .end

@@ -1,12 +1,6 @@
 * Rail, reference and clock of the monitor benches
 * The deck defines the source vsupply on node supply.
-
-rsupply supply vdd 1
-* Rail decoupling, 10 ns with the source resistance
-cdecap vdd 0 10n
-
-vrefsource refsource 0 {vref}
-rref refsource vref 10k
+.include rail.inc
 
 * CLK swings between VSS and the monitored rail, because the chip's clock source sits on the
 * same rail. The shape is 1 while CLK is high.

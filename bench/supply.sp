@@ -20,12 +20,19 @@ xdecload dec 0 cparasitic c=50f
 .control
 set wr_singlescale
 set wr_vecnames
-save vdd bor vsupply#branch
+save vdd bor dec clk xdut.clk_ok xdut.bias_ok xdut.ph1 xdut.xcore.ph1e xdut.xcore.strobe vsupply#branch
 echo "event average_start $&average_start"
 tran 2n $&tstop
 let vdd = v(vdd)
 let bor = v(bor)
+let dec = v(dec)
+let clk = v(clk)
+let clk_ok = v(xdut.clk_ok)
+let ph1 = v(xdut.ph1)
+let ph1e = v(xdut.xcore.ph1e)
+let strobe = v(xdut.xcore.strobe)
+let bias_ok = v(xdut.bias_ok)
 let isupply = i(vsupply)
-wrdata supply.dat vdd bor isupply
+wrdata supply.dat vdd bor dec clk clk_ok ph1 ph1e strobe bias_ok isupply
 .endc
 .end
