@@ -32,9 +32,9 @@ build/bor_deglitch_released.ic: build/bor_deglitch.sp baftrip/released.py
 # The counter's d_cosim delay is the kit flip-flop's clock-to-Q at typical and a light load.
 cosim: build/bor_deglitch_cosim.vvp build/bor_deglitch_cosim.model
 
-build/bor_deglitch_cosim.vvp: rtl/bor_deglitch_cosim.sv $(RTL)
+build/bor_deglitch_cosim.vvp: bench/bor_deglitch_cosim.sv $(RTL)
 	mkdir -p build
-	iverilog -g2012 -Wall -Wno-timescale -o $@ rtl/bor_deglitch_cosim.sv $(RTL)
+	iverilog -g2012 -Wall -Wno-timescale -o $@ bench/bor_deglitch_cosim.sv $(RTL)
 
 # ngspice lowers the case of the d_cosim path, so a path with capitals would load no logic.
 build/bor_deglitch_cosim.model: build/bor_deglitch_cosim.vvp
@@ -82,11 +82,19 @@ flow:
 pytest: all
 	$(PYTHON) -m pytest -q tests
 
-# Each run's user and system time is its CPU cost, which CI prints
+# Each run's user and system time is its CPU cost, which CI prints beside one reference trip run
+# at typical, because the same work costs over twice as much on some machines as on others.
 signoff: all
+	@mkdir -p build/cpu
+	/usr/bin/time -v -o build/cpu/reference-trip.txt $(SIGNOFF) sim $(CONFIG) trip --corner tt --samples 0 \
+	  --out build/signoff/reference-trip
 	@status=0; for config in $(BLOCKS) $(CONFIG); do \
-	  /usr/bin/time -v $(SIGNOFF) run $$config || status=1; \
-	done; exit $$status
+	  /usr/bin/time -v -o build/cpu/$$(basename $$config .toml).txt $(SIGNOFF) run $$config || status=1; \
+	done; \
+	echo "CPU time of the sign-off runs (GNU time):"; \
+	$(PYTHON) scripts/cpu_summary.py build/cpu reference-trip $(foreach config,$(BLOCKS) $(CONFIG),$(basename $(notdir $(config)))) \
+	  || status=1; \
+	exit $$status
 
 test: pytest signoff
 	@echo "Open items (signoff/pending):"

@@ -6,6 +6,8 @@
 .include ../netlist/bor_preamp.sp
 .include ../netlist/bor_latch.sp
 .include ../build/bor_deglitch.sp
-.include ../netlist/bor_deglitch_event.sp
 .include ../netlist/bor_core.sp
 .include ../netlist/bor_top.sp
+
+* Simulation view: the counter as event-driven logic behind kit cells
+.include counter_event.inc

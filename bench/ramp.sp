@@ -14,14 +14,8 @@ breset resetsource 0 v=v(resetshape)*v(vdd)
 rreset resetsource rst_n 1k
 
 * Monitor
-* The 10 us ramps keep the counter as the kit's transistors, so that one row shows its cells
-* leaving reset from 0.90 V at every corner. The 100 us ramps, seven times as long, simulate it
-* as event-driven logic.
-.if (trise < 50u)
+* The counter runs as the kit's cells from the synthesised netlist, at both ramp lengths.
 xdut vdd 0 vref clk rst_n bor dec bor_top
-.else
-xdut vdd 0 vref clk rst_n bor dec bor_top_event
-.endif
 xborload bor 0 cparasitic c=50f
 xdecload dec 0 cparasitic c=50f
 

@@ -10,6 +10,7 @@ module tb_bor_deglitch;
   // Main test signals
   logic clk = 1'b0;
   logic rst_n = 1'b1;
+  logic clk_ok = 1'b1;
   logic dec = 1'b1;
   logic bias_ok = 1'b1;
   wire  bor;
@@ -19,7 +20,7 @@ module tb_bor_deglitch;
   int stimulus_seed = 1;
 
   bor_deglitch dut (
-    .clk(clk), .rst_n(rst_n), .dec(dec), .bias_ok(bias_ok), .bor(bor)
+    .clk(clk), .rst_n(rst_n), .clk_ok(clk_ok), .dec(dec), .bias_ok(bias_ok), .bor(bor)
   );
 
   always #(Period / 2) clk = ~clk;
@@ -31,8 +32,8 @@ module tb_bor_deglitch;
   int low_run;
   int high_run;
 
-  always @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always @(posedge clk or negedge rst_n or negedge clk_ok) begin
+    if (!rst_n || !clk_ok) begin
       model_bor = 1'b1;
       low_run = 0;
       high_run = 0;
@@ -96,6 +97,16 @@ module tb_bor_deglitch;
     expect_bor(1'b1, "during reset");
     @(negedge clk);
     rst_n = 1'b1;
+  endtask
+
+  // Watchdog flag low from mid-cycle to the next falling edge, across one rising edge
+  task automatic pulse_clock_fault(input time offset);
+    #(offset);
+    clk_ok = 1'b0;
+    #1ns;
+    expect_bor(1'b1, "clock fault");
+    @(negedge clk);
+    clk_ok = 1'b1;
   endtask
 
   // Directed cases
@@ -164,6 +175,27 @@ module tb_bor_deglitch;
     expect_bor(1'b1, "high count cleared by reset");
     highs(1);
     expect_bor(1'b0, "release after mid-count reset");
+
+    // Clock fault while released, with one low pending
+    lows(1);
+    pulse_clock_fault(200ns);
+    expect_bor(1'b1, "after clock fault");
+    highs(7);
+    expect_bor(1'b1, "clock fault, 7 highs");
+    highs(1);
+    expect_bor(1'b0, "clock fault, 8 highs");
+    lows(1);
+    expect_bor(1'b0, "low count cleared by clock fault");
+    highs(1);
+
+    // Clock fault while asserted, partway through the release count
+    lows(2);
+    highs(4);
+    pulse_clock_fault(400ns);
+    highs(7);
+    expect_bor(1'b1, "high count cleared by clock fault");
+    highs(1);
+    expect_bor(1'b0, "release after mid-count clock fault");
   endtask
 
   // Random decisions in segments of different low probability (percent)
@@ -181,6 +213,12 @@ module tb_bor_deglitch;
         #(1ns + ($unsigned($random(stimulus_seed)) % 100) * 1ns);
         rst_n = 1'b1;
       end
+      if ($unsigned($random(stimulus_seed)) % 1000 == 1) begin
+        #(1ns + ($unsigned($random(stimulus_seed)) % 300) * 1ns);
+        clk_ok = 1'b0;
+        #(1ns + ($unsigned($random(stimulus_seed)) % 100) * 1ns);
+        clk_ok = 1'b1;
+      end
     end
     @(negedge clk);
     compare("random");
@@ -191,6 +229,7 @@ module tb_bor_deglitch;
   // held, then turn clean after it is released.
   logic clk_r = 1'bx;
   logic rst_n_r = 1'bx;
+  logic clk_ok_r = 1'bx;
   logic dec_r = 1'bx;
   logic bias_ok_r = 1'bx;
   wire  bor_r;
@@ -198,7 +237,7 @@ module tb_bor_deglitch;
   bit   clean_inputs = 1'b0;
 
   bor_deglitch reset_dut (
-    .clk(clk_r), .rst_n(rst_n_r), .dec(dec_r), .bias_ok(bias_ok_r), .bor(bor_r)
+    .clk(clk_r), .rst_n(rst_n_r), .clk_ok(clk_ok_r), .dec(dec_r), .bias_ok(bias_ok_r), .bor(bor_r)
   );
 
   // The nonblocking assignment lets every process wait for the edge first.
@@ -220,6 +259,7 @@ module tb_bor_deglitch;
       #(37ns + ($unsigned($random(toggle_seed)) % 200) * 1ns);
       if (clean_inputs) break;
       clk_r = any_level($unsigned($random(toggle_seed)));
+      clk_ok_r = any_level($unsigned($random(toggle_seed)));
       dec_r = any_level($unsigned($random(toggle_seed)));
       bias_ok_r = any_level($unsigned($random(toggle_seed)));
     end
@@ -233,6 +273,7 @@ module tb_bor_deglitch;
         repeat (20) @(posedge clk);
         clean_inputs = 1'b1;
         clk_r = 1'b0;
+        clk_ok_r = 1'b1;
         dec_r = 1'b1;
         bias_ok_r = 1'b1;
         repeat (2) @(posedge clk);

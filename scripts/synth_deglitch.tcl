@@ -39,8 +39,8 @@ yosys write_verilog -noattr $build/bor_deglitch_gates.v
 # Supply ports ahead of the logic ports
 yosys rename bor_deglitch bor_deglitch_core
 set wrapper [open $build/bor_deglitch_wrapper.v w]
-puts $wrapper "module bor_deglitch (inout VDD, inout VSS, input clk, input rst_n, input dec, input bias_ok, output bor);"
-puts $wrapper "  bor_deglitch_core core (.clk(clk), .rst_n(rst_n), .dec(dec), .bias_ok(bias_ok), .bor(bor));"
+puts $wrapper "module bor_deglitch (inout VDD, inout VSS, input clk, input rst_n, input clk_ok, input dec, input bias_ok, output bor);"
+puts $wrapper "  bor_deglitch_core core (.clk(clk), .rst_n(rst_n), .clk_ok(clk_ok), .dec(dec), .bias_ok(bias_ok), .bor(bor));"
 puts $wrapper "endmodule"
 close $wrapper
 yosys read_verilog $build/bor_deglitch_wrapper.v

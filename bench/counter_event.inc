@@ -1,13 +1,13 @@
-* Deglitch counter as event-driven logic behind kit cells, for the step, ramp and fall benches
-.subckt bor_deglitch_event VDD VSS clk rst_n dec bias_ok bor released=0
+* Deglitch counter as event-driven logic behind kit cells, a simulation view for the benches
+.subckt bor_deglitch_event VDD VSS clk rst_n clk_ok dec bias_ok bor released=0
 
 * Input cells
 * Each net sees one kit cell whose Liberty input capacitance is close to the gates that the
 * synthesised counter hangs on it: PH1 11.1 fF (four flip-flop clocks) against 11.2 fF for
-* inv_4, RST_N 20.3 fF (four resets) against 22.5 fF for inv_8, DEC and BIAS_OK 2.5 fF (one
-* and2 input each) against 2.6 fF for buf_2.
+* inv_4, RST_N, CLK_OK, DEC and BIAS_OK 2.5 fF (one and2 input each) against 2.6 fF for buf_2.
 XCLK clk_n clk VDD VSS sg13g2_inv_4
-XRESET rst_n_n rst_n VDD VSS sg13g2_inv_8
+XRESET rst_n_buffered rst_n VDD VSS sg13g2_buf_2
+XCLKOK clk_ok_buffered clk_ok VDD VSS sg13g2_buf_2
 XDEC dec_buffered dec VDD VSS sg13g2_buf_2
 XBIAS bias_ok_buffered bias_ok VDD VSS sg13g2_buf_2
 
@@ -16,8 +16,8 @@ XBIAS bias_ok_buffered bias_ok VDD VSS sg13g2_buf_2
 * cut a rail-to-rail edge at a different place at every rail. Each edge is compared with VDD/2
 * instead, the level at which the measurements time PH1, DEC and BOR.
 EHALF half VSS VDD VSS 0.5
-AINPUTS [%vd(clk_n half) %vd(rst_n_n half) %vd(dec_buffered half) %vd(bias_ok_buffered half)]
-+ [clk_n_logic rst_n_n_logic dec_logic bias_ok_logic] rail_half
+AINPUTS [%vd(clk_n half) %vd(rst_n_buffered half) %vd(clk_ok_buffered half) %vd(dec_buffered half)
++ %vd(bias_ok_buffered half)] [clk_n_logic rst_n_logic clk_ok_logic dec_logic bias_ok_logic] rail_half
 .model rail_half adc_bridge in_low=0 in_high=0 rise_delay=1p fall_delay=1p
 
 * Released start
@@ -33,7 +33,7 @@ ASTART [%vd(start VSS)] [start_logic] start_level
 * each run's own folder.
 * The logic's output is BOR inverted, so that the 0 which d_cosim drives before the logic first
 * runs, and for an unknown state, both assert BOR.
-ACOUNT [~clk_n_logic ~rst_n_n_logic dec_logic bias_ok_logic start_logic] [released_logic]
+ACOUNT [~clk_n_logic rst_n_logic clk_ok_logic dec_logic bias_ok_logic start_logic] [released_logic]
 + counter_logic
 
 * Logic to analog and the BOR driver
@@ -47,3 +47,9 @@ VHOLD hold VSS pwl(0 {released} 1n {released} 1.1n 0)
 BBOR bor_n VSS v=max(v(bor_n_unit), v(hold))*v(VDD,VSS)
 XBOR bor bor_n VDD VSS sg13g2_inv_1
 .ends bor_deglitch_event
+
+* The monitor with this counter
+.subckt bor_top_event VDD VSS VREF CLK RST_N BOR DEC
+XCORE VDD VSS VREF CLK DEC BIAS_OK PH1 CLK_OK bor_core
+XCOUNT VDD VSS PH1 RST_N CLK_OK DEC BIAS_OK BOR bor_deglitch_event
+.ends bor_top_event

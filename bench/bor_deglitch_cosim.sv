@@ -7,6 +7,7 @@
 module bor_deglitch_cosim (
   input  logic clk,
   input  logic rst_n,
+  input  logic clk_ok,
   input  logic dec,
   input  logic bias_ok,
   input  logic released_start,
@@ -14,11 +15,13 @@ module bor_deglitch_cosim (
 );
 
   logic reset_n = 1'b1;
+  logic clk_ok_delayed = 1'b1;
   logic bor;
 
   bor_deglitch counter (
     .clk(clk),
     .rst_n(reset_n),
+    .clk_ok(clk_ok_delayed),
     .dec(dec),
     .bias_ok(bias_ok),
     .bor(bor)
@@ -26,15 +29,23 @@ module bor_deglitch_cosim (
 
   assign released = (bor === 1'b0);
 
-  // Reset
-  // d_cosim sets the inputs before any process runs, so an rst_n that is low from time zero
-  // raises no edge. The counter's reset therefore stays high for the first picosecond and
-  // follows rst_n from then on.
+  // Reset and clock fault
+  // d_cosim sets the inputs before any process runs, so an rst_n or clk_ok that is low from
+  // time zero raises no edge. Both therefore stay high for the first picosecond and follow
+  // their inputs from then on.
   initial begin
     #1;
     forever begin
       reset_n = rst_n;
       @(rst_n);
+    end
+  end
+
+  initial begin
+    #1;
+    forever begin
+      clk_ok_delayed = clk_ok;
+      @(clk_ok);
     end
   end
 
