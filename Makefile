@@ -10,7 +10,7 @@ RTL = rtl/bor_deglitch.sv
 GDS = build/layout/bor_divider.gds build/layout/bor_preamp.gds build/layout/bor_latch.gds
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all layout pictures datasheet sim sim-function rtl flow test pytest signoff clean trip-compare step-phase crossings cosim
+.PHONY: step-compare all layout pictures datasheet sim sim-function rtl flow test pytest signoff clean trip-compare step-phase crossings cosim
 
 all: build/bor_deglitch.sp build/bor_deglitch_released.ic cosim layout
 
@@ -112,6 +112,15 @@ trip-compare: all
 # Step start over one clock around the strobe at 2 us, slow and cold, no mismatch
 step-phase: all
 	$(SIGNOFF) sim $(SWEEPS) step --corner ss_cold --samples 0 --at tstep=$(STEP_PHASES) --out build/sweeps/step-phase
+
+# Step on the first samples at ss_cold, event-driven counter released against kit-cell counter
+# from reset, recorded in the event-driven counter note
+STEP_COMPARE_SAMPLES ?= 4
+
+step-compare: all
+	$(SIGNOFF) sim $(SWEEPS) step step_cells --corner ss_cold --samples $(STEP_COMPARE_SAMPLES) \
+	  --out build/sweeps/step-compare
+	$(PYTHON) scripts/step_compare.py build/sweeps/step-compare
 
 # Each block's shortest bench at the corner crossings
 crossings: all
