@@ -41,6 +41,7 @@ echo "event stop 3.5e-6 0"
 echo "event restart 15e-6"
 echo "event stop 24e-6 1"
 echo "event restart 35.5e-6"
+echo "event run_end $&tend"
 
 alterparam bor_deglitch_event released=1
 reset

@@ -19,6 +19,7 @@ save vdd dec bias_ok ph1 xcore.ph1e xcore.strobe
 * Decision k is made at the strobe k us and read 0.2 us later, in PH1, where the next level is
 * set. Six decisions leave a bracket of 1 mV, as fine as the 1 mV/us ramp.
 let decisions = 6
+echo "event bisection_decisions $&decisions"
 let low = 1.048
 let high = 1.112
 let level = 1.08

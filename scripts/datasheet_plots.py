@@ -69,9 +69,9 @@ def trip_histogram(run, run_name, out):
     for corner in CORNERS:
         trips = []
         for folder in sample_folders(run, "trip", corner):
-            figures, why = trip_figures(read_waves(folder / "trip.dat", BENCHES["trip"][0]))
+            figures, misses = trip_figures(*waves_of(folder, "trip"))
             if not figures:
-                raise WaveformError(f"{folder} gives no trip point, because {why}")
+                raise WaveformError(f"{folder} gives no trip point: {'; '.join(misses)}")
             trips.append(figures["falling_v"])
         trips = np.array(trips)
         label = f"{corner}: mean {trips.mean():.4f} V, sigma {1e3 * trips.std(ddof=1):.2f} mV, n = {trips.size}"
