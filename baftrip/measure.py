@@ -320,6 +320,33 @@ def step_figures(waves, events):
     return {"assert_clocks": (asserted[0] - step) / CLOCK_PERIOD}, []
 
 
+def step_reset_figures(waves, events):
+    """Clocks from the rail step to BOR, in a run whose kit-cell counter starts in reset.
+
+    BOR must start asserted, be released by eight high decisions and stay released until the
+    step.
+    """
+    step = events["step_start"]
+    misses = reach_misses(waves, step, "the step")
+    if waves["bor"][0] < 0.5 * waves["vdd"][0]:
+        misses.append("BOR did not start asserted")
+    released = crossings(waves, "bor", rising=False)
+    if not released or released[0] > step:
+        misses.append("BOR was not released before the step")
+    else:
+        misses += level_misses(waves, "bor", released[0] + 1e-9, step, False, "from the release until the step")
+    misses += edge_misses(waves, 0.0, step, "the run before the step")
+    asserted = crossings(waves, "bor", rising=True, after=step)
+    if asserted:
+        misses += edge_misses(waves, step, asserted[0], "the run from the step to the assertion")
+    else:
+        misses.append(f"BOR never asserted after the step, and the run ends at {us(waves.time[-1])}")
+    misses += watchdog_misses(waves)
+    if misses:
+        return {}, misses
+    return {"assert_clocks": (asserted[0] - step) / CLOCK_PERIOD}, []
+
+
 def ramp_figures(waves, events):
     """Rail at the first release on a rising ramp that starts in reset."""
     start = events["ramp_start"]
@@ -554,6 +581,7 @@ WHOLE_SIGNALS = DECISION_SIGNALS + ["bor", "clk", "clk_ok"]
 BENCHES = {
     "trip": (DECISION_SIGNALS, ["bisection_decisions"], trip_figures),
     "trip_ramp": (DECISION_SIGNALS, [], trip_ramp_figures),
+    "step_reset": (WHOLE_SIGNALS, ["step_start"], step_reset_figures),
     "step": (WHOLE_SIGNALS, ["step_start"], step_figures),
     "ramp": (["vdd", "bor", "clk", "clk_ok", "ph1"], ["ramp_start"], ramp_figures),
     "fall": (WHOLE_SIGNALS, ["bisection_end", "fall_start"], fall_figures),

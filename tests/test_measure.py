@@ -308,6 +308,54 @@ def test_step_needs_high_decisions_before_it(tmp_path):
     assert figures == {} and misses_mention(misses, "high decision")
 
 
+def step_reset_waves(release_at=8.1e-6, extra_low=False):
+    """The comparison deck: kit-cell counter from reset, released at 8.1 us, step at 8.905 us."""
+    step = 8.905e-6
+
+    def rail(time):
+        return np.where(time < step, 1.2, np.maximum(0.9, 1.2 - (time - step) * 3e6))
+
+    signals, time = clocked_waves(rail, 13e-6, decide=lambda value: value > 1.08)
+    signals = bias_at_start(signals, time)
+    asserted = (time < release_at) | (time > step + 2.3e-6)
+    if extra_low:
+        asserted |= (time > 8.5e-6) & (time < 8.6e-6)
+    signals["bor"] = asserted * signals["vdd"]
+    return time, signals, {"step_start": step}
+
+
+def test_step_from_reset_counts_clocks(tmp_path):
+    time, signals, events = step_reset_waves()
+    waves = measure.read_waves(write(tmp_path / "step_cells.dat", time, signals), ["vdd", "bor"])
+    figures, misses = measure.step_reset_figures(waves, events)
+    assert not misses
+    assert figures["assert_clocks"] == pytest.approx(2.3, abs=0.01)
+
+
+@pytest.mark.parametrize("release_at", [20e-6, 0.0])
+def test_step_from_reset_needs_a_release_after_reset(tmp_path, release_at):
+    time, signals, events = step_reset_waves(release_at=release_at)
+    waves = measure.read_waves(write(tmp_path / "step_cells.dat", time, signals), ["vdd", "bor"])
+    figures, misses = measure.step_reset_figures(waves, events)
+    assert figures == {}
+    assert misses_mention(misses, "released before the step") or misses_mention(misses, "start asserted")
+
+
+def test_step_from_reset_refuses_bor_back_before_the_step(tmp_path):
+    time, signals, events = step_reset_waves(extra_low=True)
+    waves = measure.read_waves(write(tmp_path / "step_cells.dat", time, signals), ["vdd", "bor"])
+    figures, misses = measure.step_reset_figures(waves, events)
+    assert figures == {} and misses
+
+
+def test_step_from_reset_cut_short_fails(tmp_path):
+    time, signals, events = step_reset_waves()
+    time, signals = cut(time, signals, 10e-6)
+    waves = measure.read_waves(write(tmp_path / "step_cells.dat", time, signals), ["vdd", "bor"])
+    figures, misses = measure.step_reset_figures(waves, events)
+    assert figures == {} and misses_mention(misses, "never asserted")
+
+
 # Ramp
 
 def ramp_run():
@@ -616,6 +664,7 @@ RUNS = {
     "trip_ramp": (trip_ramp_run, 25e-6,
                   "no low decision after five valid high ones (22 decisions, none low, and the run ends at 25.000 us)"),
     "step": (step_waves, 3.5e-6, "BOR never asserted after the step, and the run ends at 3.500 us"),
+    "step_reset": (step_reset_waves, 10e-6, "BOR never asserted after the step, and the run ends at 10.000 us"),
     "ramp": (ramp_run, 12e-6, "BOR was never released, and the run ends at 12.000 us"),
     "fall": (lambda: fall_waves(lag=0), 23e-6, "BOR never asserted on the fall, and the run ends at 23.000 us"),
     "supply": (supply_run, 15e-6, "the run ends at 15.000 us, before the end of the averaging window at 21.500 us"),
