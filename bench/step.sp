@@ -22,6 +22,11 @@ xdut vdd 0 vref clk rst_n bor dec bor_top_event
 xborload bor 0 cparasitic c=50f
 xdecload dec 0 cparasitic c=50f
 
+* Watchdog timers start clear
+* At the operating point CLK is a DC level, so one timer would sit charged and CLK_OK would start
+* low, clearing the released start.
+.ic v(xdut.xcore.xwatch.timer_high)=0 v(xdut.xcore.xwatch.timer_low)=0
+
 .control
 set wr_singlescale
 set wr_vecnames
