@@ -18,19 +18,26 @@ XBN1 CK SCHMITT VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u p
 XBP2 CKB CK VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XBN2 CKB CK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
+* Timer resistor
+* One resistor feeds whichever timer is charging, so its far end stays near ground while CLK
+* runs and its own capacitance to the substrate (about 0.2 pF) is not charged every clock.
+* 2100 um of rhigh (6.2 Mohm) into 28.6 x 28.6 um of MIM (1.23 pF) reaches the detector
+* threshold in about 5 us and draws about 0.2 uA at 1.2 V.
+XR VDD CHARGE VSS rhigh w=0.5u l=2100u
+
 * High timer, charging while CLK is high
-* 2100 um of rhigh (6.2 Mohm) into 29 x 29 um of MIM (1.26 pF) reaches the detector threshold in
-* about 5 us. The PMOS cuts the resistor off while the timer is cleared, so each timer draws
-* current only in its own half period.
-XPH CHARGE_HIGH CKB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XRH CHARGE_HIGH TIMER_HIGH VSS rhigh w=0.5u l=2100u
-XCH TIMER_HIGH VSS cap_cmim w=29u l=29u
+* The transmission gate passes the timer up to the threshold even at 0.90 V, ss and -40 C,
+* where neither device alone is far above its threshold voltage at mid-rail.
+XTHN CHARGE CK TIMER_HIGH VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XTHP CHARGE CKB TIMER_HIGH VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XCH TIMER_HIGH VSS cap_cmim w=28.6u l=28.6u
+* Clears 1.23 pF within a few ns at 0.90 V, ss and -40 C.
 XNH TIMER_HIGH CKB VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * Low timer, charging while CLK is low
-XPL CHARGE_LOW CK VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XRL CHARGE_LOW TIMER_LOW VSS rhigh w=0.5u l=2100u
-XCL TIMER_LOW VSS cap_cmim w=29u l=29u
+XTLN CHARGE CKB TIMER_LOW VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XTLP CHARGE CK TIMER_LOW VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XCL TIMER_LOW VSS cap_cmim w=28.6u l=28.6u
 XNL TIMER_LOW CK VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * Threshold detectors
