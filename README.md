@@ -12,15 +12,16 @@ rail it watches and draws no static divider current.
                     VREF (0.500 V through 10 kohm)
                       |
  VDD ----------> bor_divider --XP,XN--> bor_preamp --OUTN,OUTP--> bor_latch --DEC--> bor_deglitch --> BOR
-                  ^      ^               ^      ^                   ^         |       ^    ^    ^
-                  |      |               |      |                   |         +-> DEC |    |    |
-                 PH1    PH2            PH1E   NBIAS               STROBE              PH1 BIAS_OK RST_N
-                  |      |               |      |                   |                  |    |
- CLK (1 MHz) --> bor_clockgen -----------+------|-------------------+------------------+    |
-                                                |                                           |
-                                             bor_bias --------------------------------------+
+                  ^      ^               ^      ^                   ^         |       ^   ^   ^   ^
+                  |      |               |      |                   |         +-> DEC |   |   |   |
+                 PH1    PH2            PH1E   NBIAS               STROBE             PH1  |   |  RST_N
+                  |      |               |      |                   |                 |   |   |
+ CLK (1 MHz) -+-> bor_clockgen ----------+------|-------------------+-----------------+   |   |
+              |                                 |                                         |   |
+              |                              bor_bias ---------------------------- BIAS_OK   |
+              |                                                                               |
+              +-> bor_clockwatch ------------------------------------------------------ CLK_OK
 ```
-
 The trip point is where the step on the top plates changes sign,
 VDD = VREF x Cb/Ca = 0.500 V x 54/25 = 1.080 V, whatever the unit capacitance, its corner or its
 temperature. The preamplifier stores its own offset on the top plates in PH1, so its offset
@@ -28,11 +29,16 @@ reaches the rail divided by (A+1) and by the rail gain of the divider (about 0.5
 
 ## Using the monitor
 
-CLK must run at 1 MHz whenever the rail is above 0.90 V. The counter only moves on PH1 edges,
-so with CLK stopped BOR holds its last state however low the rail falls, and no clock-loss
-detector is built. CLK and RST_N swing between VSS and the monitored rail. VREF is 0.500 V
-through a source impedance of up to 10 kohm. RST_N low asserts BOR and clears the count, and the
-first release follows eight high decisions after it.
+CLK must run at 1 MHz whenever the rail is above 0.90 V. CLK and RST_N swing between VSS and the
+monitored rail. VREF is 0.500 V through a source impedance of up to 10 kohm. RST_N low asserts
+BOR and clears the count, and the first release follows eight high decisions after it.
+
+The chip's clock source sits on the same rail, so the clock may stop in the very brown-out the
+monitor must catch. The counter only moves on PH1 edges, so a clock watchdog (bor_clockwatch)
+times each half period of CLK. When CLK stops high, low or near half the rail for 2.5 to 10 us
+(5 us at typical), CLK_OK falls, which asserts BOR and clears the count like RST_N. The first
+clock edge brings CLK_OK back within 30 ns, and BOR is released after eight high decisions.
+The watchdog needs no bias current, so a clock that stops at power-up keeps BOR asserted.
 
 ## Results
 

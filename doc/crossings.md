@@ -54,3 +54,12 @@ crossing became a row. The lowest margins are the divider's zero at the fast cor
 as at ff_hot, and the trip point at ff_wcs, 1.0785 V. The step bench starts its step at the phase
 that is worst at ss_cold (see the step-phase note), so at the other crossings it often reads
 about 1.2 clocks, because the decision that the slow corner misses is already low there.
+
+## Clock watchdog
+
+The clock watchdog was added after the run above. `make crossings` now runs its bench as well.
+Its figures at the eight crossings, from `signoff sim sweeps/sweeps.toml clockwatch` on the
+content of commit 5ea86d8 (schematic, no mismatch), are in the clock-watchdog note: every
+timeout lies within 2.89 to 6.90 us, inside its 2.5 to 10 us window, the worst recovery is
+8.2 ns against 30 ns, and it never fired with the clock running.
+

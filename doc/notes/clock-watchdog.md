@@ -114,7 +114,11 @@ With the watchdog inside bor_core, `signoff sim signoff/baftrip.toml trip --corn
 --samples 0` at commit 5ea86d8 gave a falling trip point of 1.07948 V, against 1.07949 V with
 the tie-high stand-in in the same bench on commit 28d5e5c.
 
-## Open points
+## In the monitor
 
-bor_top does not use CLK_OK yet, so BOR still holds its last state when CLK stops. The rows run
-without mismatch samples.
+bor_core carries the block as XWATCH, and the deglitch counter takes CLK_OK as an asynchronous
+clear beside RST_N (`reset_n = rst_n & clk_ok`). CLK_OK comes back within 30 ns of the first
+edge, while the counting edge, PH1 rising, comes td after CLK rises (175 to 188 ns at ss_cold),
+so its release never meets an edge. The whole-circuit clock-loss bench (`bench/clockloss.sp`)
+and its two rows show BOR asserting after a stop and releasing on the eighth high decision
+after the restart. The block's rows run without mismatch samples.
