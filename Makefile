@@ -125,7 +125,7 @@ step-compare: all
 # Each block's shortest bench at the corner crossings
 crossings: all
 	@status=0; for corner in $(CROSSINGS); do \
-	  $(SIGNOFF) sim $(SWEEPS) startup stability divider latch trip step --corner $$corner --samples 0 \
+	  $(SIGNOFF) sim $(SWEEPS) startup stability divider latch clockwatch trip step --corner $$corner --samples 0 \
 	    --out build/sweeps/crossings/$$corner || status=1; \
 	done; exit $$status
 
