@@ -7,6 +7,7 @@ from dataclasses import asdict, dataclass, fields
 from pathlib import Path
 
 import numpy as np
+from scipy import stats
 
 BOLTZMANN = 1.380649e-23
 CLOCK_PERIOD = 1e-6
@@ -20,6 +21,7 @@ RAIL_HIGH = 1.20
 RAMP_TIME = 1e-3
 SETTLE_CLOCKS = 20
 TRIP_WINDOW = (1.060, 1.100)
+CONFIDENCE = 0.95
 
 LOWS_TO_ASSERT = 2
 HIGHS_TO_RELEASE = 8
@@ -43,13 +45,16 @@ class Parameters:
     cb_unit_part: float
     unit_sigma: float
     gain: float
+    preamp_offset_mean: float
     preamp_offset_sigma: float
+    latch_offset_mean: float
     latch_offset_sigma: float
+    injection_charge_mean: float
     injection_charge_sigma: float
-    systematic: float
     temperature: float
     sampled_noise: float
-    decision_noise: float
+    preamp_noise: float
+    latch_noise: float
     resolve_time: float
     sampling_lead: float
 
@@ -60,7 +65,7 @@ class Parameters:
 POSITIVE = {"vref", "ca", "cb", "ct", "ca_units", "cb_units", "ca_unit_part", "cb_unit_part", "gain",
             "temperature", "resolve_time", "sampling_lead"}
 NOT_NEGATIVE = {"vref_source_ohms", "unit_sigma", "preamp_offset_sigma", "latch_offset_sigma",
-                "injection_charge_sigma", "sampled_noise", "decision_noise"}
+                "injection_charge_sigma", "sampled_noise", "preamp_noise", "latch_noise"}
 
 
 def check_parameters(parameters):
@@ -153,6 +158,7 @@ def preamp_residue(offset, gain):
 
 
 def latch_referred(offset, gain):
+    """An offset or noise at the latch inputs, referred to the top plates."""
     return offset / gain
 
 
@@ -175,21 +181,9 @@ def kt_over_c(ct, temperature, excess=1.0):
     return excess * math.sqrt(2 * BOLTZMANN * temperature / ct)
 
 
-def latch_noise(sigma_at_latch, gain):
-    return sigma_at_latch / gain
-
-
 def vref_leakage(current, source_ohms):
     """Change of VREF from the current that off switches draw through the reference's source."""
     return -current * source_ohms
-
-
-def systematic_shift(residual, gain, rail_gain_value, rail, vref, ratio):
-    """Trip shift of a run without mismatch held at rail, from the preamplifier output at the strobe.
-
-    residual is V(OUTN) - V(OUTP), positive for a good rail.
-    """
-    return rail - residual / (gain * rail_gain_value) - vref * ratio
 
 
 def kit_unit_mismatch(path, geometry):
@@ -202,6 +196,25 @@ def kit_unit_mismatch(path, geometry):
         raise ParameterError(f"{path} has no cap_carea_mm agauss line")
     width, length = geometry
     return float(match.group(1)) / math.sqrt(width * length * 1e12)
+
+
+# Yield
+
+def yield_lower_bound(inside, total, confidence=CONFIDENCE):
+    """One-sided Clopper-Pearson lower bound on the yield, from inside good dies of total."""
+    if total <= 0 or not 0 <= inside <= total:
+        raise ParameterError(f"{inside} good dies of {total} is not a count")
+    if inside == 0:
+        return 0.0
+    return float(stats.beta.ppf(1 - confidence, inside, total - inside + 1))
+
+
+def ppm_outside(mean, sigma, window=TRIP_WINDOW):
+    """Parts per million of a normal trip distribution outside the window."""
+    if not sigma > 0:
+        raise ParameterError(f"trip sigma {sigma} is not positive")
+    low, high = window
+    return 1e6 * float(stats.norm.cdf(low, mean, sigma) + stats.norm.sf(high, mean, sigma))
 
 
 # Dies
@@ -217,27 +230,38 @@ def effective_vref(parameters):
     return parameters.vref + vref_leakage(parameters.leakage_current, parameters.vref_source_ohms)
 
 
-def decision_noise_sigma(parameters):
-    """Top-plate noise of one decision: the held kT/C and the noise at the latch inputs."""
+def noise_terms(parameters):
+    """Top-plate noise of one decision by source: the held kT/C, the preamplifier and the latch."""
     storage_floor = kt_over_c(parameters.ct, parameters.temperature)
     excess = max(1.0, parameters.sampled_noise / storage_floor)
-    storage = kt_over_c(parameters.ct, parameters.temperature, excess)
-    return math.hypot(storage, latch_noise(parameters.decision_noise, parameters.gain))
+    return {"storage": kt_over_c(parameters.ct, parameters.temperature, excess),
+            "preamp": latch_referred(parameters.preamp_noise, parameters.gain),
+            "latch": latch_referred(parameters.latch_noise, parameters.gain)}
+
+
+def decision_noise_sigma(parameters):
+    return math.hypot(*noise_terms(parameters).values())
+
+
+def input_error(parameters, preamp_offset, latch_offset, injection_charge):
+    """A die's input error at the top plates; a positive error raises its trip point."""
+    return (preamp_residue(preamp_offset, parameters.gain) + latch_referred(latch_offset, parameters.gain)
+            + charge_injection(injection_charge, parameters.ct))
 
 
 def nominal_die(parameters):
-    offset = rail_gain(parameters.ca, parameters.ct) * parameters.systematic
-    return Dies(np.array([parameters.ca]), np.array([parameters.cb]), np.array([offset]))
+    p = parameters
+    offset = input_error(p, p.preamp_offset_mean, p.latch_offset_mean, p.injection_charge_mean)
+    return Dies(np.array([p.ca]), np.array([p.cb]), np.array([offset]))
 
 
 def draw_dies(parameters, count, rng):
     p = parameters
     ca = p.ca + p.ca_unit_part * rng.normal(0.0, bank_mismatch(p.ca_units, p.unit_sigma), count)
     cb = p.cb + p.cb_unit_part * rng.normal(0.0, bank_mismatch(p.cb_units, p.unit_sigma), count)
-    offset = (rail_gain(p.ca, p.ct) * p.systematic
-              + preamp_residue(rng.normal(0.0, p.preamp_offset_sigma, count), p.gain)
-              + latch_referred(rng.normal(0.0, p.latch_offset_sigma, count), p.gain)
-              + charge_injection(rng.normal(0.0, p.injection_charge_sigma, count), p.ct))
+    offset = input_error(p, rng.normal(p.preamp_offset_mean, p.preamp_offset_sigma, count),
+                         rng.normal(p.latch_offset_mean, p.latch_offset_sigma, count),
+                         rng.normal(p.injection_charge_mean, p.injection_charge_sigma, count))
     return Dies(ca, cb, offset)
 
 
@@ -342,18 +366,25 @@ def corner_figures(parameters, dies_count=DIES, seed=YIELD_SEED):
 
     sigma = float(np.std(trips, ddof=1))
     mean = float(np.mean(trips))
+    good = int(np.count_nonzero(inside))
+    gain = rail_gain(parameters.ca, parameters.ct)
+    bound = yield_lower_bound(good, dies_count)
     return {
         "trip_nominal_v": float(static_trip(parameters, nominal_die(parameters))[0]),
         "trip_mean_v": mean,
         "trip_sigma_mv": sigma * 1e3,
         "trip_low_3sigma_v": mean - 3 * sigma,
         "trip_high_3sigma_v": mean + 3 * sigma,
-        "yield": float(np.mean(inside)),
+        "yield": good / dies_count,
+        "yield_low95": bound,
+        "ppm_outside": ppm_outside(mean, sigma),
+        "ppm_outside_bound": 1e6 * (1 - bound),
         "release_min_v": float(np.min(rising)) if not np.any(np.isnan(rising)) else math.nan,
         "release_mean_v": float(np.nanmean(rising)),
         "assert_min_v": float(np.min(falling)) if not np.any(np.isnan(falling)) else math.nan,
         "assert_mean_v": float(np.nanmean(falling)),
         "assert_max_v": float(np.nanmax(falling)),
-        "noise_sigma_mv": decision_noise_sigma(parameters) / rail_gain(parameters.ca, parameters.ct) * 1e3,
-        "rail_gain": rail_gain(parameters.ca, parameters.ct),
+        "noise_sigma_mv": decision_noise_sigma(parameters) / gain * 1e3,
+        **{f"noise_{name}_mv": value / gain * 1e3 for name, value in noise_terms(parameters).items()},
+        "rail_gain": gain,
     }

@@ -85,6 +85,8 @@ class Divider:
 
     Ca and Cb are the effective banks: each top plate's capacitance to its own bank's bottom
     plate, less its coupling to the other side's bank of that kind, which moves the opposite way.
+    A clock line that swings with the rail between sampling and compare acts on a top plate as a
+    bank of the Ca kind does, so its coupling counts in Ca with the sign of its swing.
     CT is the differential load of one top plate, with the coupling between the plates counted
     twice because they move in opposite directions.
     """
@@ -113,6 +115,10 @@ def unit_geometries(text, name="bor_divider"):
     if not shapes:
         raise NetlistError(f"{name} holds no cap_cmim")
     return sorted(shapes)
+
+
+# Clock lines by their swing from PH1 to PH2, in units of the rail
+CLOCK_SWINGS = {"PH1": -1, "PH1B": +1, "PH2": +1, "PH2B": -1}
 
 
 def bottom_plate_kinds(elements, bottoms, supply="VDD", reference="VREF"):
@@ -202,10 +208,15 @@ def read_divider(text, unit_capacitance, extra_loads=None, name="bor_divider"):
     positive, negative = sides["p"], sides["n"]
     if positive["bottom_a"] == negative["bottom_a"] or positive["bottom_b"] == negative["bottom_b"]:
         raise NetlistError("XP and XN share a bottom plate")
+    # CaP falls with the rail at compare and CaN rises
+    falling = {"p": 1, "n": -1}
     for side, other in (("p", negative), ("n", positive)):
         own = sides[side]
         own["ca"] = between(own["plate"], own["bottom_a"]) - between(own["plate"], other["bottom_a"])
         own["cb"] = between(own["plate"], own["bottom_b"]) - between(own["plate"], other["bottom_b"])
+        own["clock"] = sum(-swing * falling[side] * between(own["plate"], upper[line])
+                           for line, swing in CLOCK_SWINGS.items() if line in upper)
+        own["ca"] += own["clock"]
 
     coupling = between(top["p"], top["n"])
     ca = 0.5 * (positive["ca"] + negative["ca"])

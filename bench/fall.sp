@@ -31,34 +31,15 @@ let decisions = 6
 let low = 1.048
 let high = 1.112
 let level = 1.08
-let k = 1
 stop when time > 1.2e-6
 tran 2n 36u
-while k <= decisions
-  let last = length(time) - 1
-  let good = v(dec)[last] gt 0.5*v(vdd)[last]
-  echo "bisection $&k level $&level good $&good"
-  if good
-    let high = level
-  else
-    let low = level
-  end
-  let level = 0.5*(low + high)
-  if k < decisions
-    alter vsupply dc = $&level
-  else
-    alter vsupply dc = 1.2
-  end
-  let k = k + 1
-  delete all
-  if k <= decisions
-    let tnext = (k + 0.2)*1e-6
-    stop when time > $&tnext
-  else
-    stop when v(bor) > 0.45 when time > $&fall_start
-  end
-  resume
-end
+.include bisection.inc
+
+* Counter released at 1.20 V, then the fall
+alter vsupply dc = 1.2
+delete all
+stop when v(bor) > 0.45 when time > $&fall_start
+resume
 
 * A little past the assertion
 let tnext = time[length(time)-1] + 0.1e-6

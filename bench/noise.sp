@@ -2,53 +2,116 @@ Baftrip rail-referred noise estimate from .noise
 .include ../netlist/bor_bias.sp
 .include ../netlist/bor_divider.sp
 .include ../netlist/bor_preamp.sp
+.include ../netlist/bor_latch.sp
+.param rail=1.08 drop=0.3
+.csparam rail={rail}
+.csparam drop={drop}
 
 * Rail at the trip point
-vsupply supply 0 dc 1.08 ac 0
+vsupply supply 0 dc {rail} ac 0
 rsupply supply vdd 1
 vrefsource refsource 0 {vref}
 rref refsource vref 10k
 
 * Phases as in PH1: offset storage
-vph1 ph1 0 1.08
+vph1 ph1 0 {rail}
 vph1b ph1b 0 0
 vph2 ph2 0 0
-vph2b ph2b 0 1.08
-vph1e ph1e 0 1.08
+vph2b ph2b 0 {rail}
+vph1e ph1e 0 {rail}
 vph1eb ph1eb 0 0
 
 xbias vdd 0 nbias bias_ok bor_bias
 xdivider vdd 0 vref ph1 ph1b ph2 ph2b xp xn bor_divider
 xpreamp vdd 0 nbias xp xn outp outn ph1e ph1eb bor_preamp
+xlatch vdd 0 outn outp strobeoff dec bor_latch
+vstrobeoff strobeoff 0 0
 xokload bias_ok 0 cparasitic c=5f
+xdecload dec 0 cparasitic c=50f
 
 * Gate bias for the PH2 operating point
-* Each top plate floats in PH2, so a 1e15 ohm path to its own drain stands for the stored charge.
-* It sets the DC level only and adds no noise above 1 Hz.
-rholdp xp outn 1e15 noisy=0
-rholdn xn outp 1e15 noisy=0
+* The top plates float in PH2 and the simulator's rshunt would pull them to ground. Each is held
+* instead through 1 Gohm at the level it had in PH1, which leaves it floating above 100 Hz.
+vholdsourcep holdp 0 0
+vholdsourcen holdn 0 0
+rholdp xp holdp 1e9 noisy=0
+rholdn xn holdn 1e9 noisy=0
+
+* Latch alone, at the preamplifier's output common mode
+* One copy decides once for its integration time, the held copy gives its noise density.
+vcommon common 0 {rail-0.3}
+vstrobe strobe 0 pulse(0 {rail} 50n 0.5n 0.5n 99n 200n)
+xfree vdd 0 common common strobe freedec bor_latch
+xfreeload freedec 0 cparasitic c=5f
+.include latch_held.inc
 
 .control
-* Noise held on the top plates when PH1E opens
-noise v(xp,xn) vsupply dec 20 1k 100g
-setplot noise2
-* onoise_total is already the rms voltage
-let sampled_v = onoise_total
+* Values are carried between analyses as strings, since each analysis opens its own plot.
 
-* Rail gain of the divider in PH2
+* Top plates in PH1, where PH2 holds them
+op
+let xp_level = v(xp)
+let xn_level = v(xn)
+alter vholdsourcep dc=$&xp_level
+alter vholdsourcen dc=$&xn_level
+
+* Noise held on the top plates when PH1E opens
+* onoise_total is already the rms voltage.
+noise v(xp,xn) vsupply dec 20 1k 100g
+set sampled = $&onoise_total
+
+* Compare phase
 alter vph1 dc=0
-alter vph1b dc=1.08
-alter vph2 dc=1.08
+alter vph1b dc=$&rail
+alter vph2 dc=$&rail
 alter vph2b dc=0
 alter vph1e dc=0
-alter vph1eb dc=1.08
+alter vph1eb dc=$&rail
+op
+let common = 0.5*(v(outp) + v(outn))
+set common = $&common
+
+* Preamplifier noise at the latch inputs during the decision
+noise v(outn,outp) vsupply dec 20 1k 100g
+set preamp = $&onoise_total
+
+* Rail gain of the divider and gain of the preamplifier in PH2
 alter @vsupply[acmag]=1
 ac lin 1 10k 10k
 let rail_gain = 2*mag(v(xn,xp))/mag(v(vdd))
+let preamp_gain = mag(v(outn,outp))/mag(v(xn,xp))
+set rail_gain = $&rail_gain
+set preamp_gain = $&preamp_gain
+alter @vsupply[acmag]=0
 
-* Offset storage and the PH2 decision each add the sampled noise once
-let sigma = sqrt(2)*noise2.sampled_v/rail_gain
-let sigma_mv = 1e3*sigma
-print rail_gain sigma_mv
+* Latch integration time, from STROBE to the outputs' fall by drop
+alter vcommon dc=$common
+tran 0.1n 150n
+let half = 0.5*rail
+let outputs = 0.5*(v(xfree.op) + v(xfree.on))
+let integrated = rail - drop
+meas tran strobe_rise when v(strobe)=$&half rise=1
+meas tran integration_end when outputs=$&integrated fall=1
+let integration = integration_end - strobe_rise
+set integration = $&integration
+
+* Latch noise over its integration window
+* A window of T passes white noise as a bandwidth of 1/(2T).
+let bandwidth = 1/(2*$integration)
+noise v(sense,senseref) vnoise dec 20 1k $&bandwidth
+set latch = $&inoise_total
+
+* The sample held at PH1E, then the preamplifier and latch noise of the decision over A
+setplot const
+let plates = sqrt($sampled^2 + ($preamp^2 + $latch^2)/$preamp_gain^2)
+let sigma_mv = 1e3*plates/$rail_gain
+let storage_mv = 1e3*$sampled/$rail_gain
+let preamp_mv = 1e3*$preamp/$preamp_gain/$rail_gain
+let latch_mv = 1e3*$latch/$preamp_gain/$rail_gain
+let latch_input_mv = 1e3*$latch
+let integration_ns = 1e9*$integration
+let rail_gain = $rail_gain
+let preamp_gain = $preamp_gain
+print rail_gain preamp_gain integration_ns latch_input_mv storage_mv preamp_mv latch_mv sigma_mv
 .endc
 .end

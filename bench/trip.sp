@@ -16,34 +16,14 @@ set wr_vecnames
 save vdd dec bias_ok ph1 xcore.ph1e xcore.strobe
 
 * Bisection over 1.048 to 1.112 V
-* Decision k is made at the strobe k us and read 0.2 us later, in PH1, where the next level is
-* set. Six decisions leave a bracket of 1 mV, as fine as the 1 mV/us ramp.
+* Six decisions leave a bracket of 1 mV, as fine as the 1 mV/us ramp.
 let decisions = 6
 let low = 1.048
 let high = 1.112
 let level = 1.08
-let k = 1
 stop when time > 1.2e-6
 tran 5n 6.5u
-while k <= decisions
-  let last = length(time) - 1
-  let good = v(dec)[last] gt 0.5*v(vdd)[last]
-  echo "bisection $&k level $&level good $&good"
-  if good
-    let high = level
-  else
-    let low = level
-  end
-  let level = 0.5*(low + high)
-  alter vsupply dc = $&level
-  let k = k + 1
-  if k <= decisions
-    let tnext = (k + 0.2)*1e-6
-    delete all
-    stop when time > $&tnext
-    resume
-  end
-end
+.include bisection.inc
 
 let vdd = v(vdd)
 let dec = v(dec)

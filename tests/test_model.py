@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy import stats
 
 from baftrip import model
 from baftrip.netlist_caps import NetlistError, input_wiring, read_divider, read_file
@@ -22,7 +23,7 @@ def parameters():
 def quiet(parameters, **changes):
     """A die with no mismatch and no noise, as the nominal die of a corner."""
     values = dict(preamp_offset_sigma=0.0, latch_offset_sigma=0.0, injection_charge_sigma=0.0, unit_sigma=0.0,
-                  sampled_noise=0.0, decision_noise=0.0)
+                  sampled_noise=0.0, preamp_noise=0.0, latch_noise=0.0)
     values.update(changes)
     return dataclasses.replace(parameters, **values)
 
@@ -87,8 +88,18 @@ def test_kt_over_c_on_both_plates():
     assert model.kt_over_c(4e-12, 300, excess=2) == pytest.approx(model.kt_over_c(1e-12, 300))
 
 
-def test_latch_noise_is_divided_by_the_gain():
-    assert model.latch_noise(0.8e-3, 8) == pytest.approx(0.1e-3)
+def test_noise_at_the_latch_is_divided_by_the_gain(parameters):
+    assert model.latch_referred(0.8e-3, 8) == pytest.approx(0.1e-3)
+    terms = model.noise_terms(dataclasses.replace(parameters, preamp_noise=0.8e-3, latch_noise=0.4e-3))
+    assert terms["preamp"] == pytest.approx(0.1e-3)
+    assert terms["latch"] == pytest.approx(0.05e-3)
+
+
+def test_decision_noise_adds_its_three_terms_as_powers(parameters):
+    # 0.3 mV held on the plates, 2.4 and 3.2 mV at the latch over A = 8: 0.3 and 0.4 mV
+    noisy = dataclasses.replace(parameters, sampled_noise=0.3e-3, preamp_noise=2.4e-3, latch_noise=3.2e-3)
+    assert model.noise_terms(noisy)["storage"] == pytest.approx(0.3e-3)
+    assert model.decision_noise_sigma(noisy) == pytest.approx(math.sqrt(0.3e-3 ** 2 + 0.5e-3 ** 2))
 
 
 def test_vref_leakage_lowers_the_reference():
@@ -102,17 +113,41 @@ def test_leakage_moves_the_trip_by_the_ratio(parameters):
     assert shift == pytest.approx(-0.3e-3 * 2.16, rel=1e-6)
 
 
-def test_systematic_shift_from_the_residual():
-    assert model.systematic_shift(0.0, 8, 0.5, 1.08, 0.5, 2.16) == pytest.approx(0.0, abs=1e-15)
-    # A good margin of 8 mV at the latch is 1 mV at the top plates and puts the trip 2 mV lower
-    assert model.systematic_shift(8e-3, 8, 0.5, 1.08, 0.5, 2.16) == pytest.approx(-2e-3)
-    assert model.systematic_shift(-8e-3, 8, 0.5, 1.08, 0.5, 2.16) == pytest.approx(+2e-3)
-    assert model.systematic_shift(0.0, 8, 0.5, 1.08, 0.5, 2.162) == pytest.approx(-1e-3)
+def nominal_trip(parameters):
+    return float(model.static_trip(parameters, model.nominal_die(parameters))[0])
 
 
-def test_systematic_term_moves_the_nominal_trip(parameters):
-    shifted = quiet(parameters, systematic=1.5e-3)
-    assert model.static_trip(shifted, model.nominal_die(shifted))[0] == pytest.approx(1.0815)
+def test_one_percent_more_cb_raises_the_trip_by_the_ratio(parameters):
+    # VDD = VREF Cb/Ca, so 1% of Cb is 10.8 mV at 1.080 V, whatever the offsets of the die
+    base = quiet(parameters, preamp_offset_mean=2e-3, latch_offset_mean=-4e-3, injection_charge_mean=1e-16,
+                 leakage_current=20e-9)
+    shift = nominal_trip(dataclasses.replace(base, cb=base.cb * 1.01)) - nominal_trip(base)
+    assert shift == pytest.approx(0.01 * model.effective_vref(base) * base.cb / base.ca, rel=1e-9)
+    assert shift == pytest.approx(10.8e-3, abs=0.01e-3)
+    shift = nominal_trip(dataclasses.replace(base, cb=base.cb * 0.99)) - nominal_trip(base)
+    assert shift == pytest.approx(-10.8e-3, abs=0.01e-3)
+
+
+def test_each_mean_offset_moves_the_nominal_trip_by_its_own_path(parameters):
+    # G = 2 Ca/CT = 0.8/1.3, A = 8
+    gain = 0.8 / 1.3
+    cases = [
+        (dict(preamp_offset_mean=9e-3), 9e-3 / 9 / gain),
+        (dict(preamp_offset_mean=-9e-3), -9e-3 / 9 / gain),
+        (dict(latch_offset_mean=8e-3), 8e-3 / 8 / gain),
+        (dict(latch_offset_mean=-8e-3), -8e-3 / 8 / gain),
+        (dict(injection_charge_mean=1.3e-15), 1e-3 / gain),
+        (dict(injection_charge_mean=-1.3e-15), -1e-3 / gain),
+    ]
+    for changes, expected in cases:
+        assert nominal_trip(quiet(parameters, **changes)) - 1.080 == pytest.approx(expected, rel=1e-9), changes
+
+
+def test_mean_offsets_centre_the_drawn_dies(parameters):
+    shifted = quiet(parameters, latch_offset_mean=8e-3, latch_offset_sigma=8e-3)
+    trips = model.static_trip(shifted, model.draw_dies(shifted, 40000, np.random.default_rng(3)))
+    assert np.mean(trips) == pytest.approx(nominal_trip(shifted), abs=0.02e-3)
+    assert nominal_trip(shifted) == pytest.approx(1.080 + 1e-3 * 1.3 / 0.8, rel=1e-9)
 
 
 def test_decision_is_good_above_the_trip_and_bad_below(parameters):
@@ -217,7 +252,7 @@ def test_corner_figures_of_a_small_run(parameters):
 @pytest.mark.parametrize("case, words", [
     ("gain_nan.json", "gain is not finite"),
     ("negative_ct.json", "ct must be positive"),
-    ("missing_latch_offset.json", "missing latch_offset_sigma"),
+    ("missing_latch_offset.json", "missing latch_offset_mean, latch_offset_sigma"),
     ("garbled_ca.json", "ca is not a number"),
     ("truncated.json", "not JSON"),
     ("none.json", "missing"),
@@ -265,3 +300,78 @@ def test_bad_divider_netlists_fail(case, words):
 def test_a_unit_without_its_capacitance_fails():
     with pytest.raises(NetlistError, match="no unit capacitance"):
         read_divider(read_file(CASES / "divider_small.sp"), {(2e-6, 2e-6): 5e-15})
+
+
+# Top-plate couplings through the nominal trip
+
+FULL_UNIT = {(3e-6, 3e-6): 14e-15}
+
+
+def divider_trip(parameters, text):
+    divider = read_divider(text, FULL_UNIT)
+    die = quiet(parameters, ca=divider.ca, cb=divider.cb, ct=divider.ct, ca_unit_part=divider.ca_unit_part,
+                cb_unit_part=divider.cb_unit_part)
+    return nominal_trip(die), divider
+
+
+def with_coupling(text, first, second):
+    return text.replace(".ends bor_divider", f"Cextra {first} {second} 1f\n.ends bor_divider")
+
+
+@pytest.mark.parametrize("first, second, bank, change", [
+    ("XP", "bap", "ca", +0.5e-15),
+    ("XN", "ban", "ca", +0.5e-15),
+    ("XP", "ban", "ca", -0.5e-15),
+    ("XP", "bbp", "cb", +0.5e-15),
+    ("XN", "bbp", "cb", -0.5e-15),
+    ("XP", "PH1", "ca", +0.5e-15),
+    ("XP", "PH2", "ca", -0.5e-15),
+    ("XN", "PH2", "ca", +0.5e-15),
+    ("XN", "PH2B", "ca", -0.5e-15),
+])
+def test_one_femtofarad_on_a_top_plate_moves_the_trip_as_the_divider_equation_says(parameters, first, second, bank,
+                                                                                    change):
+    text = read_file(CASES / "divider_full.sp")
+    base_trip, base = divider_trip(parameters, text)
+    trip, coupled = divider_trip(parameters, with_coupling(text, first, second))
+    ca = base.ca + (change if bank == "ca" else 0.0)
+    cb = base.cb + (change if bank == "cb" else 0.0)
+    assert (coupled.ca, coupled.cb) == pytest.approx((ca, cb), rel=1e-12)
+    assert trip - base_trip == pytest.approx(0.5 * (cb / ca - base.cb / base.ca), rel=1e-6)
+
+
+def test_one_femtofarad_from_xp_to_bap_costs_about_one_and_a_half_millivolts(parameters):
+    text = read_file(CASES / "divider_full.sp")
+    base_trip, _ = divider_trip(parameters, text)
+    trip, _ = divider_trip(parameters, with_coupling(text, "XP", "bap"))
+    assert trip - base_trip == pytest.approx(-1.52e-3, abs=0.03e-3)
+
+
+# Yield bound and parts per million
+
+def test_yield_bound_of_ten_thousand_good_dies():
+    assert model.yield_lower_bound(10_000, 10_000) == pytest.approx(0.05 ** (1 / 10_000), rel=1e-12)
+    assert model.yield_lower_bound(10_000, 10_000) == pytest.approx(0.999700, abs=1e-6)
+
+
+def test_yield_bound_leaves_five_percent_in_the_binomial_tail():
+    bound = model.yield_lower_bound(9_990, 10_000)
+    assert stats.binom.sf(9_989, 10_000, bound) == pytest.approx(0.05, rel=1e-6)
+    assert 0.998 < bound < 0.999
+
+
+def test_yield_bound_refuses_counts_in_the_wrong_order():
+    with pytest.raises(model.ParameterError):
+        model.yield_lower_bound(10_000, 9_990)
+    assert model.yield_lower_bound(0, 10) == 0.0
+
+
+def test_parts_per_million_outside_the_window():
+    # Centred at 1.080 V with 10 mV sigma, each edge is 2 sigma away
+    assert model.ppm_outside(1.080, 10e-3) == pytest.approx(2 * stats.norm.sf(2) * 1e6, rel=1e-6)
+    assert model.ppm_outside(1.080, 10e-3) == pytest.approx(45_500, rel=1e-3)
+    # 2 sigma from the upper edge and 6 sigma from the lower edge, and the mirror case
+    assert model.ppm_outside(1.090, 5e-3) == pytest.approx(22_750.1, rel=1e-4)
+    assert model.ppm_outside(1.070, 5e-3) == pytest.approx(22_750.1, rel=1e-4)
+    with pytest.raises(model.ParameterError):
+        model.ppm_outside(1.080, 0.0)
