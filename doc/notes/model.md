@@ -7,9 +7,9 @@ The model in `baftrip/model.py` decides once a clock, as the comparator does. Th
 on the top plates, where VDD1 is the rail when PH1E falls and VDD2 the rail at the strobe. A die
 judges the rail good when the negated step, less its own input error and a fresh noise sample,
 is positive. The input error of a die is the sum of the terms below, each referred to the top
-plates, so that it reaches the rail divided by the rail gain G = 2 Ca/CT. The decisions go
-through the counter's rule: two consecutive lows assert BOR, eight consecutive highs release it,
-and reset asserts it and clears the count.
+plates, so that it reaches the rail divided by the rail gain G = 2 Ca/CT. A positive error
+raises the trip point. The decisions go through the counter's rule: two consecutive lows assert
+BOR, eight consecutive highs release it, and reset asserts it and clears the count.
 
 | Term | Function | Value for one die |
 | --- | --- | --- |
@@ -17,99 +17,170 @@ and reset asserts it and clears the count.
 | Latch offset | `latch_referred` | Vos,latch/A |
 | Charge injection | `charge_injection` | dQ/CT, dQ the charge mismatch of the two feedback switches |
 | Capacitor ratio | `bank_mismatch` | Ca and Cb each drawn with sigma(unit)/sqrt(units) |
+| Top-plate couplings | `read_divider` | in Ca and Cb, see below |
 | VREF leakage | `vref_leakage` | VREF lowered by I R, with R the 10 kohm of the reference source |
-| Systematic shift | `systematic_shift` | fixed, from the run without mismatch below |
 | kT/C on CT | `kt_over_c` | sqrt(2 kT/CT) on the two plates, times the excess that .noise finds |
-| Latch noise | `latch_noise` | noise at the latch inputs during the decision, over A |
+| Preamplifier noise | `noise_terms` | noise at the latch inputs during the decision, over A |
+| Latch noise | `noise_terms` | the latch's own input-referred noise, over A |
 
-The offsets, the ratio error and the systematic shift are drawn once for a die. The two noise
-terms are drawn again for every decision. The yield Monte Carlo takes 10,000 dies at each corner
-with the seed `YIELD_SEED` (1080), and every die then runs a rising ramp from 0.90 V to 1.20 V
-and a falling ramp from 1.20 V to 0.90 V, each in 1 ms and each from reset. The counter counts a
-decision at td after the strobe, and the release or assertion rail is read at that edge.
-`model.release_v` is the lowest release rail of all 10,000 rising ramps. For a datasheet plot,
+Each offset is drawn once for a die, about its mean. The three noise terms are drawn again for
+every decision. The nominal die has no mismatch, so its trip point is built from the block terms
+alone:
+
+    trip = (VREF - I R) Cb/Ca + (Vos/(A+1) + Vos,latch/A + dQ/CT) / G
+
+with every offset at its mean. Nothing in it comes from a run of the whole core, so an error in
+any term moves it. For example Cb read 1% high moves it by 10.8 mV, as VDD = VREF Cb/Ca says
+(`test_one_percent_more_cb_raises_the_trip_by_the_ratio`), and 1 fF more from XP to BAP on a
+divider with Ca = 356 fF moves it by -1.52 mV
+(`test_one_femtofarad_from_xp_to_bap_costs_about_one_and_a_half_millivolts`). On the extracted
+divider at tt (Ca = 406 fF) the same femtofarad would cost 1.33 mV.
+
+The yield Monte Carlo takes 10,000 dies at each corner with the seed `YIELD_SEED` (1080), and
+every die then runs a rising ramp from 0.90 V to 1.20 V and a falling ramp from 1.20 V to
+0.90 V, each in 1 ms and each from reset. The counter counts a decision at td after the strobe,
+and the release or assertion rail is read at that edge. `model.release_v` is the lowest release
+rail of all 10,000 rising ramps. The yield is the share of dies whose trip lies within 1.060 to
+1.100 V. Its one-sided 95% Clopper-Pearson lower bound comes from scipy's beta distribution,
+and the parts per million outside the window from a normal fit of the 10,000 trip points
+(`ppm_outside`) and from that bound (`ppm_outside_bound`). For a datasheet plot,
 `rising_ramp_traces` returns the rail, the decision and BOR at each counting edge of the nominal
 die's rising ramp.
 
 ## Where the parameters come from
 
-The command bench `model` in `signoff/baftrip.toml` (`python3 -m baftrip.model_bench`) makes its
-own block simulations at the corner, from the same header and cells as every other bench, and
-writes the parameters it found to `model_parameters.json` in its run folder. Every block runs
-with the rail at 1.080 V.
+The command bench `model` in `signoff/baftrip.toml` (`python3 -m baftrip.model_bench`) runs its
+block decks at the corner, from the same header and cells as every other bench, and writes the
+parameters it found to `model_parameters.json` in its run folder. The decks are plain ngspice
+files, `bench/model_*.sp`. Each runs in its own folder under the bench's run folder, where the
+bench writes `model.inputs` with the corner's header, the cells and the deck's `.param` inputs.
+Every block runs with the rail at 1.080 V. No parameter comes from a run of the whole core.
 
-| Parameter | Source |
-| --- | --- |
-| Ca, Cb | The extracted `bor_divider` in `$SIGNOFF_NETLIST`: every cap_cmim unit at the value that an AC run of one unit gives at the corner, plus the extracted couplings. A bank is each top plate's capacitance to its own bottom plate less its coupling to the other side's bottom plate of the same kind. Bottom plates are told apart by their switches (to VDD for Ca, to VREF for Cb), not by name. |
-| CT | Everything on a top plate in the netlist, with the preamplifier's extracted input wiring and the XP to XN coupling counted twice, plus the capacitance of the preamplifier's gates, which the netlist does not hold. The gates' share comes from an AC run of the divider and preamplifier in PH2, whose rail gain is 2 Ca/CT. |
-| Unit mismatch | The kit's cap_cmim mismatch line (1% um over the root of the area), read from its library, with the unit's size from the netlist |
-| A | Preamplifier with offset storage and a 2 mV differential step on each side of the stored point, biased by `bor_bias`, with CT on each input and the latch as its load |
-| Preamplifier offset | 100 copies of the extracted preamplifier in one transient with the kit's MOS and resistor mismatch (seed 11), with NBIAS held at the level that `bor_bias` gives in the gain run. The differential voltage stored on the plates at the end of offset storage is Vos A/(A+1). |
-| Charge injection | The same 100 copies: the change of the stored differential voltage as PH1E opens, times CT |
-| Latch offset | 40 extracted latches with the kit's mismatch, in ten decks of four (seeds 21 to 30). Each latch bisects its own offset over plus and minus 40 mV in eight strobes at the preamplifier's output common mode, to 0.3 mV. |
-| VREF leakage | Operating points of the divider in PH1 and in PH2, with the preamplifier and latch attached, as the current drawn from an ideal 0.500 V reference |
-| Noise | .noise of the divider and preamplifier in PH1 (the noise held on the plates, which sets the excess over kT/C) and in PH2 (the noise at the latch inputs) |
-| Systematic shift | `bor_core` held at exactly 1.080 V without mismatch and with VREF straight from its source, so that the leakage term is not counted twice. V(OUTN) - V(OUTP) 1 ns before the second and third strobes, divided by A and G, gives the shift. |
-| td and the sampling instant | The same run, from the clock generator's own edges |
+| Parameter | Deck | Source |
+| --- | --- | --- |
+| Ca, Cb | `model_unit.sp` | The extracted `bor_divider` in `$SIGNOFF_NETLIST`: every cap_cmim unit at the value that an AC run of one unit gives at the corner, plus the extracted couplings. A bank is each top plate's capacitance to its own bottom plate less its coupling to the other side's bottom plate of the same kind. Bottom plates are told apart by their switches (to VDD for Ca, to VREF for Cb), not by name. A coupling to PH1 or PH2B counts as own Ca and one to PH2 or PH1B as the other side's, because those lines swing with the rail between sampling and compare. The extraction shows none today. |
+| CT | `model_noise.sp` | Everything on a top plate in the netlist, with the preamplifier's extracted input wiring and the XP to XN coupling counted twice, plus the gates of the preamplifier, which the netlist does not hold. Their share comes from the AC rail gain of the divider and preamplifier in PH2, which is 2 Ca/CT. |
+| Unit mismatch | | The kit's cap_cmim mismatch line (1% um over the root of the area), read from its library, with the unit's size from the netlist |
+| A | `model_preamp.sp` | Preamplifier with offset storage and a 2 mV differential step around the stored point, biased by `bor_bias`, with CT on each input and the latch as its load |
+| Preamplifier offset, mean | `model_preamp.sp` | The differential voltage stored on the plates at the end of offset storage is -Vos A/(A+1), because each gate sits on its own drain |
+| Charge injection, mean | `model_preamp.sp` | The change of the stored differential voltage as PH1E opens, times CT |
+| Preamplifier offset and injection, sigma | `model_preamp_mc.sp` | 100 copies of the extracted preamplifier in one transient with the kit's MOS and resistor mismatch (seed 11), with NBIAS held at the level of the gain run |
+| Latch offset, mean | `model_latch.sp` | One latch without mismatch bisects its offset over plus and minus 40 mV in ten strobes at the preamplifier's output common mode, to 0.08 mV |
+| Latch offset, sigma | `model_latch_mc.sp` | 40 extracted latches with the kit's mismatch, in ten decks of four (seeds 21 to 30), each bisecting its own offset in eight strobes, to 0.3 mV |
+| VREF leakage | `model_noise.sp` | Operating points of the divider in PH1 and in PH2, with the preamplifier and latch attached, as the current drawn from an ideal 0.500 V reference |
+| kT/C excess, preamplifier noise | `model_noise.sp` | .noise of the divider and preamplifier in PH1 (the noise held on the plates) and in PH2 (the noise at the latch inputs) |
+| Latch noise | `model_latch.sp` | .noise of a latch held in integration, read over its integration time (below) |
+| td and the sampling instant | `model_clock.sp` | `bor_clockgen` from the benches' clock, loaded by the divider and a latch |
 
-No parameter comes from the whole-core trip run. At typical only, the bench then bisects the
-held rail of `bor_core` as the trip bench does, over 0.984 to 1.176 V with ten decisions (a
-0.19 mV bracket), and prints `model.trip_error_mv`, the nominal die's trip point less that of
-the transistors.
+The means are taken on blocks without mismatch, which is the nominal die. The bench also prints
+the means of the mismatch samples as a check. With 100 and 40 samples they scatter by about
+0.14 mV and 1 mV about the nominal values, which would move the nominal trip by up to 0.3 mV.
+
+At every corner the bench then bisects the held rail of `bor_core` on the same netlist, with the
+trip bench's loop (`bench/bisection.inc`) over 0.984 to 1.176 V and ten decisions (a 0.19 mV
+bracket), and prints `model.trip_error_mv`, the nominal die's trip point less that of the
+transistors. The row judges it at typical only.
+
+## The latch's own noise
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the latch
+noise is an estimate. During integration STROBE is high, OP and ON are still near the rail, and
+the input pair's current runs through the cross-coupled NMOS while the cross-coupled PMOS are
+off. `bench/latch_held.inc` holds that state still: a latch with STROBE high and OP and ON held
+0.3 V below the rail by voltage sources, whose differential current is the output of a .noise
+run with its input at INP. A free copy of the latch decides once from balanced inputs, and the
+time from the strobe until the mean of OP and ON has fallen by the same 0.3 V is its
+integration time T (0.82 to 0.86 ns). A window of T passes white noise as a bandwidth of 1/(2T),
+so the input-referred noise is integrated from 1 kHz to 1/(2T).
+
+The noise row (`bench/noise.sp`, `noise.sigma_mv`) adds the same three terms as the model: the
+sample held on the plates when PH1E opens, the preamplifier noise at the latch inputs in the
+compare phase over A, and the latch term over A, all over G. Before, the row took the held
+sample twice and had no compare phase and no latch term. Its PH2 operating point is described
+in the note on the compare-phase noise.
 
 ## Results
 
-All runs below were made on 2026-12-22 with
+The runs below were made on commit f77c19a with
 `/usr/bin/time -v signoff sim signoff/baftrip.toml model --corner CORNER --out build/model-CORNER`
-on commit 2eed833, two at a time while other sign-off runs shared the machine. CPU time is user
-plus system time of the whole command. At ss_cold and ff_hot `signoff sim` also lists
-`model_agreement` as not measured, because the bench compares with the transistors at typical
-only, which is the one corner of that row.
+and `signoff sim signoff/baftrip.toml noise --corner CORNER`, two simulations at a time. The
+divider, preamplifier and latch are their capacitance extractions, and the bias, clock generator
+and watchdog stand-in are schematics. CPU time is user plus system time of the whole command.
 
 | Figure | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
-| `model.release_v`, lowest release of 10,000 rising ramps | 1.0746 V | 1.0756 V | 1.0722 V |
-| Mean release rail | 1.0826 V | 1.0825 V | 1.0818 V |
-| Trip point of the nominal die | 1.08009 V | 1.08010 V | 1.07917 V |
-| Trip mean of 10,000 dies | 1.08011 V | 1.08011 V | 1.07919 V |
-| Trip sigma | 1.87 mV | 1.68 mV | 2.16 mV |
-| Trip mean minus and plus 3 sigma | 1.0745 to 1.0857 V | 1.0751 to 1.0852 V | 1.0727 to 1.0857 V |
+| `model.release_v`, lowest release of 10,000 rising ramps | 1.0746 V | 1.0747 V | 1.0722 V |
+| Mean release rail | 1.0826 V | 1.0826 V | 1.0818 V |
+| Trip point of the nominal die, from block terms | 1.08004 V | 1.08006 V | 1.07916 V |
+| Transistor trip point, `bor_core` without mismatch | 1.07989 V | 1.08009 V | 1.07896 V |
+| `model.trip_error_mv` | +0.15 mV | -0.03 mV | +0.21 mV |
+| Trip mean of 10,000 dies | 1.08006 V | 1.08008 V | 1.07919 V |
+| Trip sigma | 1.95 mV | 1.77 mV | 2.16 mV |
+| Trip mean minus and plus 3 sigma | 1.0742 to 1.0859 V | 1.0748 to 1.0854 V | 1.0727 to 1.0857 V |
 | Dies with their trip within 1.060 to 1.100 V | 10,000 of 10,000 | 10,000 of 10,000 | 10,000 of 10,000 |
-| Falling-ramp assertion, lowest, mean and highest | 1.0716, 1.0795, 1.0872 V | 1.0722, 1.0795, 1.0860 V | 1.0689, 1.0786, 1.0872 V |
-| Noise of one decision, referred to the rail | 0.31 mV | 0.21 mV | 0.52 mV |
-| Transistor trip point, `bor_core` without mismatch | 1.07989 V | not run | not run |
-| `model.trip_error_mv` | +0.20 mV | not run | not run |
-| CPU time of the bench | 148.0 s | 111.9 s | 92.9 s |
+| Yield, one-sided 95% lower bound | 99.970% | 99.970% | 99.970% |
+| Parts per million outside, normal fit | 1e-18 | 2e-23 | 4e-13 |
+| Parts per million outside, from the bound | 300 | 300 | 300 |
+| Falling-ramp assertion, lowest, mean and highest | 1.0707, 1.0794, 1.0872 V | 1.0716, 1.0794, 1.0863 V | 1.0689, 1.0786, 1.0872 V |
+| Noise of one decision at the rail, model | 0.44 mV | 0.44 mV | 0.52 mV |
+| of which held sample, preamplifier, latch | 0.22, 0.35, 0.15 mV | 0.19, 0.28, 0.29 mV | 0.26, 0.43, 0.13 mV |
+| `noise.sigma_mv`, the noise row | 0.442 mV | 0.471 mV | 0.511 mV |
+| CPU time of the model bench | 101.7 s | 105.8 s | 96.4 s |
+
+The bound is all that 10,000 dies can show, since none fell outside. The normal fit says the
+window lies 8.9 sigma or more from the mean at every corner.
+
+The nominal trip point by term, from the same runs:
+
+| Term | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- |
+| VREF Cb/Ca | 1.080099 V | 1.080092 V | 1.080108 V |
+| VREF leakage | -0.021 mV | 0.000 mV | -0.933 mV |
+| Preamplifier offset after storage | 0.000 mV | 0.000 mV | 0.000 mV |
+| Latch offset over A | -0.035 mV | -0.031 mV | -0.013 mV |
+| Charge injection | 0.000 mV | 0.000 mV | 0.000 mV |
 
 The parameters behind them:
 
 | Parameter | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
 | Ca, Cb | 406.3, 877.7 fF | 440.0, 950.4 fF | 372.6, 805.0 fF |
-| Cb/Ca | 2.16020 | 2.16018 | 2.16023 |
-| CT, netlist and gates | 1471.5 + 205.3 fF | 1577.9 + 171.5 fF | 1365.1 + 289.2 fF |
-| G | 0.485 | 0.503 | 0.450 |
-| A | 7.27 | 7.93 | 6.66 |
+| CT, netlist and gates | 1471.5 + 280.7 fF | 1577.9 + 278.4 fF | 1365.1 + 289.2 fF |
+| G | 0.464 | 0.474 | 0.450 |
+| A, transient and AC | 7.27, 7.40 | 7.93, 8.00 | 6.66, 6.88 |
 | Preamplifier offset sigma | 1.42 mV | 1.39 mV | 1.45 mV |
-| Latch offset sigma | 6.11 mV | 6.14 mV | 6.10 mV |
-| Charge injection mismatch sigma | 12.7 aC | 15.2 aC | 11.5 aC |
+| Latch offset mean (no mismatch), sigma | -0.12, 6.11 mV | -0.12, 6.14 mV | -0.04, 6.10 mV |
+| Charge injection mismatch sigma | 13.2 aC | 16.1 aC | 11.5 aC |
 | Reference current of the off switches | 0.99 nA | below 0.01 pA | 43.2 nA |
-| Systematic shift | +0.011 mV | +0.005 mV | -0.011 mV |
-| Noise held on the plates, at the latch inputs | 0.104 mV, 0.80 mV | 0.090 mV, 0.47 mV | 0.116 mV, 1.34 mV |
+| Noise held on the plates | 0.104 mV | 0.090 mV | 0.116 mV |
+| Preamplifier noise at the latch inputs | 1.18 mV | 1.05 mV | 1.30 mV |
+| Latch noise at its inputs, integration time | 0.49 mV, 0.84 ns | 1.09 mV, 0.86 ns | 0.40 mV, 0.84 ns |
+| td, sampling lead on the strobe | 107, 500 ns | 177, 500 ns | 64, 500 ns |
 
-The latch offset over A G is the largest random term at every corner (1.5 to 2.0 mV at the
-rail), as in the trip budget. At ff_hot the off switches draw 43 nA through the reference's
-10 kohm, which lowers the trip point by 0.93 mV. That is all of the difference between ff_hot and
-the other corners. The transistors' trip sigma from the 40-sample trip_spread runs (1.6 to
-2.0 mV) lies close to the model's.
+The preamplifier and the latch are drawn symmetric, so their offsets and the injection of the
+nominal die are below 0.04 mV at the rail. The block-built trip point therefore differs from
+VREF Cb/Ca by the leakage term alone, 0.93 mV at ff_hot, and it meets the transistors within
+0.21 mV at all three corners, about one bracket of the bisection. The latch offset over A G is still the largest
+random term (1.7 to 2.0 mV at the rail).
 
-The gates of the preamplifier load the top plates more than their wiring does. Their own
-capacitance and the Miller part across the pair's gain lower G by 10 to 18% against 2 Ca/CT of
-the netlist alone. With CT from the netlist alone, the model's trip sigma at tt was 1.67 mV and
-its lowest release 1.0755 V.
+The trip bench gave the same six decisions and 1.0795 V at tt through the shared include
+(`signoff sim signoff/baftrip.toml trip --corner tt --samples 0`, 17.9 CPU s), and the fall
+bench the same bisection, 1.0795 V, and an assertion delay of 1.5651 us at tt, as before
+(`signoff sim signoff/baftrip.toml fall --corner tt --samples 0`, 82.5 CPU s), both on f77c19a.
 
-The bench adds about 350 CPU s to the sign-off at the three corners, and its fault, which
-reruns the row at the three corners, about as much again.
+## Attempts at the agreement
+
+1. Block terms only, the tt run in the table above: +0.15 mV. No block term was missing, so no
+   kickback or clock feedthrough term had to be measured. The extraction shows no coupling from a
+   top plate to a clock line.
+2. A check that each term enters with its sign, since on the drawn blocks every mean term is
+   below 0.04 mV. On a copy of f77c19a whose latch INP device was 2.75 um wide instead of 2.5 um,
+   whose INP pair halves were 11 um instead of 10 um and whose INP feedback switch was 4 um
+   instead of 2 um, `signoff sim signoff/baftrip.toml model --corner tt --schematic` built the
+   trip from +1.34 mV of preamplifier offset, -1.73 mV of latch offset and +1.77 mV of injection,
+   1.08136 V in all, against 1.08121 V from the transistors (+0.15 mV, 94.4 CPU s). A wrong sign
+   on any term would have missed by 2.7 mV or more. The latch offset bisected through 1 kohm thus
+   holds behind the preamplifier's own output within 0.15 mV at the rail.
 
 ## The 27-unit fault
 
@@ -118,23 +189,31 @@ turning the spare place of row 4 and the left ring unit of row 0 into CaP units 
 BAP line. `signoff run signoff/divider.toml --only lvs` on the patched copy passes, so LVS alone
 cannot see the slip.
 
-The model bench on a copy of commit 2eed833 with the patch applied and `make layout` run,
-`signoff sim signoff/baftrip.toml model --corner tt` on 2026-12-22, gave `model.release_v` =
-1.0347 V (the mean release was 1.0429 V), so `model_ramp_release` (at least 1.05 V) is missed,
-as the fault entry in `signoff/baftrip.toml` expects. The same run found the transistors' trip
-point at 1.0394 V and the model's nominal trip at 1.0404 V (133.6 CPU s). The fault was run at
-typical only.
+The model bench on a clone of f77c19a with the patch applied and `make layout` run,
+`signoff sim signoff/baftrip.toml model --corner tt`, gave `model.release_v` = 1.0332 V (the mean
+release was 1.0417 V), so `model_ramp_release` (at least 1.05 V) is missed, as the fault entry
+in `signoff/baftrip.toml` expects. The same run found the transistors' trip point at 1.0394 V and
+the model's nominal trip at 1.0392 V (98.0 CPU s). The fault was run at typical only.
 
-Note that the systematic term assumes the preamplifier is linear between 1.080 V and the trip
-point. With the fault, the rail at 1.080 V lies 41 mV above the trip, the preamplifier output
-compresses, and the systematic term comes out at +1.24 mV, about 1 mV more than the
-transistors show. For the design as built the rail at 1.080 V lies within 0.3 mV of the trip
-point at every corner.
+## Superseded
+
+- Superseded by f77c19a: the nominal die took a "systematic shift" from `bor_core` held at
+  1.080 V, so Cb/Ca cancelled out of the comparison and `model_agreement` could not see a model
+  error. That run also gave td and the sampling instant, which now come from the clock generator.
+- Superseded by f77c19a: the "noise at the latch inputs" of 0.47 to 1.34 mV was taken with the
+  preamplifier off (see the note on the compare-phase noise), and the model had no latch term.
+  G was 0.450 to 0.503, without the gates' Miller part, and the trip sigma 1.68 to 2.16 mV.
+- Superseded by f77c19a: all figures of commit 2eed833 (release 1.0746, 1.0756 and 1.0722 V,
+  trip error +0.20 mV at tt, 92.9 to 148.0 CPU s a corner) and the 27-unit fault's 1.0347 V. The
+  systematic term of that fault run came out 1 mV high because the preamplifier compresses 41 mV
+  from its trip point, which block terms at the balance point avoid.
 
 ## Limits of the model
 
-- ngspice devices are silent in transient, so both noise terms are estimates from .noise. The
-  latch's own device noise is not simulated, and it reaches the input divided by A.
-- The latch offsets are bisected with each input driven through 1 kohm. The preamplifier's own
-  output impedance, and the kickback it sees, are covered by the systematic run instead.
+- ngspice devices are silent in transient, so every noise term is an estimate from .noise. The
+  latch term rests on its integration window, which is set by a 0.3 V fall of its outputs.
+- The latch offsets are bisected with each input driven through 1 kohm. The second attempt above
+  shows the preamplifier's own output and its kickback change the result by less than a bracket.
 - 100 preamplifier and 40 latch samples give each sigma to about 7% and 11%.
+- The divider is read by its subcircuit's name and ports. Once the core is extracted as one flat
+  cell, the top plates' couplings must be read by their flat names.
