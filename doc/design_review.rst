@@ -9,7 +9,9 @@ reading of the plan against the specification found that the trip and fall rows 
 the extracted layout, which row 14 now carries. Rows 15 to 19 come from the review of a change
 to the benches, which simulates the deglitch counter as event-driven logic (d_cosim on the RTL,
 with kit cells at its pins) in the step bench, the 100 us ramps and the fall bench to save
-simulation time.
+simulation time. Rows 20 to 28 come from a review of the drawn blocks, the benches, the model and
+the documents as landed in commit 830830f, and rows 29 to 33 from a review of the revised plan
+(clock watchdog, selectable threshold, the core's floorplan and the model's block terms).
 
 .. list-table::
    :header-rows: 1
@@ -37,17 +39,17 @@ simulation time.
      - high
      - Each drawn block (divider, preamplifier, latch) gets its own configuration of kind analog
        with one row on that block alone. The layout fault lives in ``signoff/divider.toml``.
-     - The layout is not drawn yet. The three configurations and the layout fault stand in
-       ``signoff/pending``.
+     - ``signoff/divider.toml``, ``signoff/preamp.toml`` and ``signoff/latch.toml``, each with
+       DRC, LVS, extraction and its own row; the layout fault fails LVS in
+       ``signoff/divider.toml``.
    * - 3
      - At the planned cost per clock the first bench plan needed about 250 CPU minutes, more than
        30 minutes on 8 cores allow.
      - high
      - The trip ramp spans 1.105 V to 1.055 V and every run stops at its event (first low
        decision, BOR edge). Costs are measured and the budget rechecked in the README.
-     - Measured in CI: 3.6 CPU s a clock for the core and 8.3 for the whole circuit, 317 CPU
-       minutes and 47 minutes on 8 cores. The budget does not close yet and stands in
-       ``signoff/pending``.
+     - The CPU table that CI prints for every sign-off run beside a reference trip run
+       (``scripts/cpu_summary.py``), and rows 8 and 16.
    * - 4
      - A BIAS_OK threshold at half the bias current sits 7% under the slow-cold current, so with
        mismatch some step samples never release BOR.
@@ -119,9 +121,10 @@ simulation time.
      - If CLK stops, the counter gets no PH1 edge and BOR holds its last state however low the
        rail falls. BIAS_OK does not help, because it is sampled on the same edges.
      - medium
-     - None in the circuit. The README and the datasheet state that CLK must run whenever the
-       rail is above 0.90 V. A clock-loss detector is not built.
-     - None. The case stays open.
+     - Closed by row 28: a clock watchdog asserts BOR through the counter's asynchronous clear
+       when CLK stops high, low or near half the rail.
+     - ``clock_loss_assert`` and ``clock_loss_release`` at every corner, and the watchdog's own
+       rows.
    * - 12
      - The step bench applied the step at a strobe, but a step that starts up to about 90 ns
        earlier is still weighed high and asserts later.
@@ -158,17 +161,18 @@ simulation time.
      - The logic's output is BOR inverted (released), so a 0 before the logic runs asserts BOR.
        A released start holds the BOR driver's input for the operating point and the first
        nanosecond, until the logic drives it.
-     - ``ramp_release`` at every corner (100 us ramps) and ``step_assert`` (40 samples,
-       ss_cold).
+     - ``step_assert`` (40 samples, ss_cold), ``fall_delay`` and the clock-loss rows, which run
+       the event-driven counter.
    * - 16
      - The sign-off's CPU time depends on the machine by a factor of about 2.4 (364 CPU minutes
        on the machine of the CI run of 2c78c90, 183 for the same work on a later one), so a
        change that meets 150 on one machine can miss it on another.
      - high
-     - Open. The budget is judged on the CI run as the plan says, and the simulation-budget
-       note records the machine dependence and the levers left (the trip bench and the
-       function bench).
-     - ``sim_budget`` in ``signoff/pending`` and the simulation-budget note.
+     - Open. The budget is judged on the CI run as the plan says. CI now prints the CPU time of
+       one reference trip run at typical beside every sign-off run, so the figure of one
+       machine can be scaled to another's, and the simulation-budget note records the ratio.
+     - The CPU table that CI prints (``scripts/cpu_summary.py``) and the simulation-budget
+       note.
    * - 17
      - d_cosim drives an unknown logic state as 0. With the counter never reset, BOR read as
        released and the released-start step still passed, the unsafe direction.
@@ -189,6 +193,126 @@ simulation time.
        leaving reset from 0.90 V, yet the ramp row is the one the specification words on
        transistors.
      - low
-     - The 10 us ramps keep the counter as the kit's transistors at every corner. The function
-       and supply benches keep it too.
-     - ``ramp_release`` (10 us ramps), ``function`` and ``supply_current``.
+     - The 10 us and, since row 23, the 100 us ramps run the counter as the kit's transistors at
+       every corner. The function and supply benches do too.
+     - ``ramp_release`` (both ramps), ``function`` and ``supply_current``.
+   * - 20
+     - The trip and fall rows run on the divider, preamplifier and latch extracted one by one and
+       joined by ideal nodes in ``bor_core``. The top plates leave the divider 90 um apart and
+       enter the preamplifier 14 um apart beside PH1E, PH1EB and NBIAS, and STROBE's pin sits
+       0.49 um from the latch inputs. No extraction sees that wiring, although 10 um of
+       unbalanced route beside a clock uses most of a 2 mV allowance.
+     - high
+     - Open, for the core's layout: draw the core as one cell, with XP and XN leaving the array
+       as a mirrored pair over a VSS shield and the clocks entering from the far side, extract
+       it as one cell and run every row on it.
+     - Not yet covered. ``trip_spread`` and ``fall_delay`` still run on the blocks extracted
+       one by one.
+   * - 21
+     - The divider's zero holds only because two wiring terms of about 3.7 mV cancel (XP couples
+       10.4 fF to BAP and 3.6 fF to BAN, 19.8 fF to BBP and 5.0 fF to BBN). Removing the
+       cross-side terms moved the zero 3.8 mV, and 10% more of the own-side coupling 3.1 mV.
+     - high
+     - Open, for the divider's next layout: shield the bottom-plate lines at the row gaps under
+       VSS and keep the dummies on a quiet net, so that the couplings are small by
+       construction, and record a run that scales each coupling group by 20%.
+     - Not yet covered.
+   * - 22
+     - ``divider_zero`` passes 1.078 to 1.082 V, but the schematic already crosses at 1.0790 V at
+       ff_hot, so a layout shift of +2.9 mV passes a row meant to hold it to 2 mV.
+     - medium
+     - Open, with row 21: judge the extracted zero minus the schematic zero at each corner
+       against plus or minus 2 mV.
+     - Not yet covered.
+   * - 23
+     - ``ramp_release`` is worded "on transistors", but the 100 us ramps ran the counter as RTL
+       through d_cosim, and the 10 us transistor ramps release only after the ramp ends, so no
+       transistor run showed BOR released during a ramp. The step row ran the RTL counter too.
+     - high
+     - The 100 us ramps run the counter as the kit's cells from reset at every corner. The step
+       row keeps the event-driven counter, because a released start of the kit-cell counter
+       failed three times (released-state note) and a reset start costs about 60 CPU minutes
+       more. ``make step-compare`` runs the first samples at ss_cold both ways, and the README
+       and datasheet name the view behind each figure. The event-driven view lives under
+       ``bench/``.
+     - ``ramp_release`` (100 us ramps on kit cells, @RAMP100@), and the comparison recorded in
+       the event-driven counter note.
+   * - 24
+     - The function measurement passed a waveform cut short at 21 us, before the dip, the
+       assertion and the recovery, with 0 errors.
+     - high
+     - Every measurement requires the run to reach the last event it needs and the expected
+       number of PH1 edges in each window, and lists every miss. Whole-circuit measurements
+       also require CLK_OK high from the second CLK edge on.
+     - ``tests/test_measure.py``: a run cut short in time for every bench's measurement, beside
+       the cut-off and garbled cases.
+   * - 25
+     - ``model_agreement`` could not fail for a model error, because the model's systematic term
+       came from the whole core held at 1.080 V, so Cb/Ca cancelled: Cb read 1% high gave the
+       same trip.
+     - medium
+     - The model's nominal trip is built from block terms alone (the extracted Cb/Ca and its
+       couplings, the leakage, and the preamplifier, latch and injection terms measured on their
+       blocks) and compared with the core's bisection.
+     - ``model_agreement`` (@AGREE@), and pytest cases in which 1% more Cb moves the model's trip
+       by 10.8 mV and 1 fF from XP to BAP moves it by about 1.5 mV.
+   * - 26
+     - The latch-noise term was the preamplifier's output noise over A, and the latch's own noise
+       was never estimated.
+     - medium
+     - An estimate of the latch's input-referred noise from .noise of the latch held in
+       integration, carried as its own term beside the preamplifier noise, and the noise row's
+       estimate includes the compare phase.
+     - The model bench at every corner and ``noise`` (@NOISE@).
+   * - 27
+     - The model bench had no test of its arithmetic, and its decks were Python strings, one of
+       them a third copy of the bisection loop.
+     - medium
+     - Known-answer tests from small recorded logs, the decks as plain ``bench/model_*.sp``
+       files with ``.param`` inputs, and the bisection loop once, in ``bench/bisection.inc``.
+     - ``tests/test_model.py`` and ``tests/test_model_bench.py``.
+   * - 28
+     - Row 11 was still open: with CLK stopped BOR keeps its last state, and the clock source
+       sits on the same rail.
+     - high
+     - A clock watchdog (``bor_clockwatch``): two half-period timers of rhigh and cap_cmim,
+       cleared from a Schmitt-shaped clock and needing no bias. Its CLK_OK clears the counter
+       asynchronously like RST_N.
+     - ``clock_loss_assert`` and ``clock_loss_release`` at every corner, the watchdog's own rows,
+       and the planted fault ``tests/faults/watchdog_never_fires.patch``.
+   * - 29
+     - Timing the watchdog in whole-circuit runs at both rails and both stop states would cost 30
+       to 40 CPU minutes on kit cells, and its fault would rerun it at every corner.
+     - high
+     - The timeout is a row on ``bor_clockwatch`` alone, a few CPU seconds a run, and the fault
+       is aimed there. One whole-circuit clock-loss run a corner uses the event-driven counter
+       started released.
+     - The watchdog's rows, the clock-loss rows and the CPU table that CI prints.
+   * - 30
+     - Once the bias is drawn and the core extracted, a fault that patches a schematic alone
+       simulates nothing and is no longer caught.
+     - high
+     - Open, for the core's layout: a circuit fault on a drawn block patches its layout script
+       too. Today the bias and the watchdog are not drawn, so their faults patch the schematic.
+     - The faults check.
+   * - 31
+     - At 0.90 V every decision is low, so BOR is asserted before the clock stops and a
+       clock-loss run from 0.90 V shows nothing.
+     - high
+     - The clock-loss bench releases at 1.20 V, stops CLK, takes the rail to 0.90 V and times
+       BOR from the last edge, then restores both and counts the release.
+     - ``clock_loss_assert`` and ``clock_loss_release``.
+   * - 32
+     - At the operating point CLK is a DC level, so one timer sits charged and CLK_OK starts low,
+       clearing a released start.
+     - medium
+     - Released-start benches (step, supply, clock loss) set both timer nodes to 0 V by ``.ic``,
+       and their measurements require CLK_OK high from the start.
+     - ``step_assert``, ``supply_current`` and the clock-loss rows.
+   * - 33
+     - Once ``signoff/baftrip.toml`` names only the core's layout, a model bench that lists the
+       leaf blocks would read their schematics and go blind to the layout.
+     - medium
+     - Open, for the core's layout: the model bench then lists ``bor_core`` and reads the top
+       plates' couplings from its flat extraction.
+     - Not yet covered.

@@ -1,5 +1,11 @@
 # Deglitch counter as event-driven logic
 
+Superseded in part. The 100 us ramps now run the counter as the kit's cells, because the
+ramp row is worded on transistors. The event-driven view now serves the step, fall and
+clock-loss benches only, and its files moved to the bench side (`bench/counter_event.inc` with
+`bor_top_event`, and `bench/bor_deglitch_cosim.sv`). The counter also takes CLK_OK. The last two
+sections describe the present state, and the rest is the history of the change.
+
 Every whole-circuit bench simulated the deglitch counter as the kit's standard cells, 208 MOS
 that join every Newton iteration. We tried the counter as event-driven logic inside ngspice
 instead: XSPICE's d_cosim runs the RTL in Icarus, bridges carry PH1, RST_N, DEC and BIAS_OK in
@@ -214,3 +220,35 @@ timed from the crossing of that trip point at 15 mV/us, grew by the 66 ns that 1
 lies within a fraction of a millivolt of the trip point, where the small change of load on DEC
 and PH1 can turn one decision. The fall figure's resolution is therefore that bracket, and the
 row keeps a margin of 2.3 us.
+
+## With the clock watchdog
+
+The counter gained the watchdog's CLK_OK as an asynchronous clear beside RST_N. The event-driven
+view takes it through one more buf_2 at the pin, and RST_N now sees a buf_2 too, because in the
+synthesised counter each of them drives one and2 input (2.5 fF) and the and2 drives the four
+resets. The wrapper holds both clears high for the first picosecond, for the reason given above
+for RST_N. Released-start benches clear the watchdog's timers with `.ic`, so CLK_OK starts high.
+
+## The step row against the kit-cell counter
+
+The step row keeps the event-driven counter started released. `make step-compare` runs the
+first samples at ss_cold with both counters: the step bench as the sign-off runs it, and
+`bench/step_cells.sp`, which starts the kit-cell counter in reset, waits for the release at
+about 8.1 us and steps at 8.905 us, the same phase. `scripts/step_compare.py` pairs the
+figures sample by sample. The run below is `signoff sim sweeps/sweeps.toml step step_cells
+--corner ss_cold --samples 4 -j 2` on commit bfb015b (divider, preamplifier and latch
+extracted, the other blocks schematic), which took 474 CPU s.
+
+| Sample | Event-driven counter, released (clocks) | Kit-cell counter, from reset (clocks) | Difference (ns) |
+| --- | --- | --- | --- |
+| ss_cold sample 1 | 2.28533 | 2.28578 | +0.45 |
+| ss_cold sample 2 | 2.28932 | 2.28982 | +0.50 |
+| ss_cold sample 3 | 2.28836 | 2.28882 | +0.46 |
+| ss_cold sample 4 | 2.28545 | 2.28599 | +0.54 |
+
+The kit-cell counter asserts 0.45 to 0.54 ns later on every sample, the same lag as in the
+agreement section above, because the fixed 0.2 ns output delay stands for a flip-flop that is
+slower at the slow corner. The two views give the same figure to within 0.0006 clocks against
+a limit of 3, and the samples keep their order, so the same mismatch draws reach the analog
+blocks in both.
+
