@@ -1,5 +1,9 @@
 # Wrong latch decisions at a coarse time step
 
+Superseded in part: the whole-circuit benches went back to 2 ns after a stall at 5 ns in the fall
+bench, and the trip decks of the core alone keep 5 ns (see the note on stalls with a charge
+tolerance of 1e-15 C). The rest of this note is history.
+
 With a 20 ns largest time step the StrongARM latch decided against a 100 mV input in about one
 clock in six, and with mismatch a 10 ns step still got some decisions wrong. The latch regenerates
 within 1 to 4 ns, and ngspice stepped across it without noticing. Lowering the charge tolerance

@@ -1,5 +1,11 @@
 # Operating point and state with the counter's released state forced
 
+Superseded in part: the step bench now simulates the counter as event-driven logic, which
+starts released through its own released parameter, and steps at 1.905 us again (see the note
+on the event-driven counter). The `.ic` lines on net6 now start the supply bench alone, and the
+kit-cell counter's start in reset, with its step at 8.905 us, is kept in bench/step_cells.sp for
+a comparison outside the sign-off. The rest of this note is history.
+
 The step and supply benches start with the counter released, from `.ic` lines that the build
 writes (baftrip/released.py). With CLK (PH1) high at the operating point, the master of each
 flip-flop holds its state and the slave follows it through a transmission gate, so Q is the

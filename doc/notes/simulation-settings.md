@@ -1,5 +1,9 @@
 # Wrong counts and stalls in ngspice
 
+Superseded in part: the whole-circuit benches went back to a 2 ns largest step after a stall at
+5 ns, and the trip decks of the core alone keep 5 ns (see the note on stalls with a charge
+tolerance of 1e-15 C). The other settings below are still current.
+
 The kit's flip-flops (sg13g2_dfrbpq_1) and the latch have internal nodes of a few femtofarads.
 With ngspice's defaults three things went wrong, each of them in the simulator and not in the
 circuit, because a finer run of the same deck behaved.
