@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from baftrip.measure import CLOCK_PERIOD, WaveformError, crossings, read_events, read_waves
+from baftrip.measure import CLOCK_PERIOD, WaveformError, crossings, read_events, read_waves, report
 
 SIGNALS = ["vdd", "clk", "clk_ok", "timer_high", "timer_low", "isupply"]
 EVENTS = ["stop", "restart", "end"]
@@ -20,6 +20,9 @@ SETTLE = 20e-9
 # The current is averaged over whole clock periods of the first running stretch, from here on.
 AVERAGE_FROM = 1e-6
 NAMES = {1.0: "high", 0.0: "low", 0.5: "mid"}
+# The longest timeout that the rows allow. A stop that never fires bounds the timeout from below
+# by its own length, which says something only if the stop is longer than this.
+LONGEST_TIMEOUT = 10e-6
 
 
 @dataclass
@@ -74,11 +77,15 @@ def mean_current(waves, stop):
         return None
     window = (waves.time >= last - periods * CLOCK_PERIOD) & (waves.time <= last)
     time = waves.time[window]
-    return abs(np.trapezoid(waves["isupply"][window], time) / (time[-1] - time[0]))
+    return -np.trapezoid(waves["isupply"][window], time) / (time[-1] - time[0])
 
 
-def figures(waves, events):
-    """Figures of one run and the list of misses. Any miss leaves no figure."""
+def figures(waves, events, longest=LONGEST_TIMEOUT):
+    """Figures of one run and the list of misses. Any miss leaves no figure.
+
+    A stop in which CLK_OK never falls counts with its whole length as its timeout, a lower
+    bound that fails the row's maximum, and has no recovery to time.
+    """
     stops = stops_from(events)
     end = events["end"]
     misses = []
@@ -91,6 +98,7 @@ def figures(waves, events):
     rises = crossings(waves, "clk_ok", rising=True)
     timeouts = {}
     recoveries = []
+    unfired = 0
     for index, stop in enumerate(stops):
         name = NAMES[stop.level]
         following = stops[index + 1].edge if index + 1 < len(stops) else end
@@ -111,8 +119,13 @@ def figures(waves, events):
             fell = between(falls, stop.edge, stop.restart)
             if fell:
                 timeouts[name] = fell[0] - stop.edge
+            elif stop.restart - stop.edge > longest:
+                timeouts[name] = stop.restart - stop.edge
+                unfired += 1
+                continue
             else:
-                misses.append(f"CLK_OK never falls while CLK is held {name} from {stop.edge * 1e6:.4f} us")
+                misses.append(f"CLK_OK never falls while CLK is held {name} from {stop.edge * 1e6:.4f} us, "
+                              f"and the stop is too short to bound the timeout")
 
         # Recovery
         rose = between(rises, stop.restart, following)
@@ -145,11 +158,13 @@ def figures(waves, events):
     found.update({
         "timeout_min_us": min(timeouts.values()) * 1e6,
         "timeout_max_us": max(timeouts.values()) * 1e6,
-        "recovery_max_ns": max(recoveries) * 1e9,
         "false_fires": false_fires,
+        "unfired_stops": unfired,
         "running_timer_peak": peak,
         "current_ua": current * 1e6,
     })
+    if recoveries:
+        found["recovery_max_ns"] = max(recoveries) * 1e9
     return found, []
 
 
@@ -166,17 +181,7 @@ def main(argv=None):
     except WaveformError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
-    if misses:
-        print("clockwatch: no figure, because of these misses:")
-        for miss in misses:
-            print(f"  {miss}")
-        return 1
-    for name, value in found.items():
-        if not math.isfinite(value):
-            print(f"error: {name} is not finite", file=sys.stderr)
-            return 2
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("clockwatch", found, misses)
 
 
 if __name__ == "__main__":

@@ -295,6 +295,19 @@ def trip_ramp_figures(waves, events):
 
 # Whole-circuit benches
 
+def step_assertion(waves, step, misses):
+    """Clocks from the step until BOR asserts, with the misses found so far and those after it."""
+    asserted = crossings(waves, "bor", rising=True, after=step)
+    if asserted:
+        misses += edge_misses(waves, step, asserted[0], "the run from the step to the assertion")
+    else:
+        misses.append(f"BOR never asserted after the step, and the run ends at {us(waves.time[-1])}")
+    misses += watchdog_misses(waves)
+    if misses:
+        return {}, misses
+    return {"assert_clocks": (asserted[0] - step) / CLOCK_PERIOD}, []
+
+
 def step_figures(waves, events):
     """Clocks from the rail step to BOR, in a run that starts with the counter released.
 
@@ -309,15 +322,7 @@ def step_figures(waves, events):
     before = [decision for decision in decisions(waves) if decision.time < step]
     if not before or not all(decision.good for decision in before):
         misses.append("no valid high decision was made before the step")
-    asserted = crossings(waves, "bor", rising=True, after=step)
-    if asserted:
-        misses += edge_misses(waves, step, asserted[0], "the run from the step to the assertion")
-    else:
-        misses.append(f"BOR never asserted after the step, and the run ends at {us(waves.time[-1])}")
-    misses += watchdog_misses(waves)
-    if misses:
-        return {}, misses
-    return {"assert_clocks": (asserted[0] - step) / CLOCK_PERIOD}, []
+    return step_assertion(waves, step, misses)
 
 
 def step_reset_figures(waves, events):
@@ -336,15 +341,7 @@ def step_reset_figures(waves, events):
     else:
         misses += level_misses(waves, "bor", released[0] + 1e-9, step, False, "from the release until the step")
     misses += edge_misses(waves, 0.0, step, "the run before the step")
-    asserted = crossings(waves, "bor", rising=True, after=step)
-    if asserted:
-        misses += edge_misses(waves, step, asserted[0], "the run from the step to the assertion")
-    else:
-        misses.append(f"BOR never asserted after the step, and the run ends at {us(waves.time[-1])}")
-    misses += watchdog_misses(waves)
-    if misses:
-        return {}, misses
-    return {"assert_clocks": (asserted[0] - step) / CLOCK_PERIOD}, []
+    return step_assertion(waves, step, misses)
 
 
 def ramp_figures(waves, events):
@@ -606,6 +603,21 @@ def check_cosim(path):
             raise WaveformError(f"{path} shows that the event-driven counter did not load ({phrase})")
 
 
+def report(bench, figures, misses):
+    """Print the figures as 'name = number', or every miss; the exit status of a measurement."""
+    if misses or not figures:
+        print(f"{bench}: no figure, because of these misses:")
+        for miss in misses or ["the measurement found nothing"]:
+            print(f"  - {miss}")
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"error: {name} is not finite", file=sys.stderr)
+            return 2
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Print the figures of one bench run as 'name = number'.")
     parser.add_argument("bench", choices=sorted(BENCHES))
@@ -623,17 +635,7 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 2
     figures, misses = measure(waves, events)
-    if misses or not figures:
-        print(f"{args.bench}: no figure, because of these misses:")
-        for miss in misses or ["the measurement found nothing"]:
-            print(f"  - {miss}")
-        return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"error: {name} is not finite", file=sys.stderr)
-            return 2
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report(args.bench, figures, misses)
 
 
 if __name__ == "__main__":

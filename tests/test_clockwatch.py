@@ -147,10 +147,30 @@ def test_timer_peak_while_running(tmp_path):
     assert found["running_timer_peak"] == pytest.approx(0.12, abs=1e-3)
 
 
-def test_a_watchdog_that_never_fires_gives_no_figure(tmp_path):
+def test_a_watchdog_that_never_fires_in_a_short_stop_gives_no_figure(tmp_path):
     found, misses = measure(tmp_path, timeouts=(3e-6, None, 5e-6))
     assert found == {}
-    assert any("never falls while CLK is held low" in miss for miss in misses)
+    assert any("never falls while CLK is held low" in miss and "too short" in miss for miss in misses)
+
+
+def test_a_watchdog_that_never_fires_counts_the_whole_stop(tmp_path):
+    waves = write_run(tmp_path, *scenario(timeouts=(3e-6, None, 5e-6)))
+    found, misses = clockwatch.figures(read_waves(waves, clockwatch.SIGNALS),
+                                       read_events(tmp_path / "run.log", clockwatch.EVENTS), longest=8e-6)
+    assert not misses
+    assert found["timeout_low_us"] == pytest.approx(9.0, abs=1e-3)
+    assert found["timeout_max_us"] == pytest.approx(9.0, abs=1e-3)
+    assert found["unfired_stops"] == 1
+    assert found["recovery_max_ns"] == pytest.approx(15.0, abs=0.1)
+
+
+def test_a_watchdog_that_never_fires_at_all_has_no_recovery(tmp_path):
+    waves = write_run(tmp_path, *scenario(timeouts=(None, None, None)))
+    found, misses = clockwatch.figures(read_waves(waves, clockwatch.SIGNALS),
+                                       read_events(tmp_path / "run.log", clockwatch.EVENTS), longest=8e-6)
+    assert not misses
+    assert found["timeout_min_us"] == pytest.approx(9.0, abs=1e-3)
+    assert found["unfired_stops"] == 3 and "recovery_max_ns" not in found
 
 
 def test_a_watchdog_that_never_recovers_gives_no_figure(tmp_path):
@@ -228,3 +248,9 @@ def test_stop_and_restart_events_must_pair_in_order():
         clockwatch.stops_from({"stop": [(3e-6, 1.0), (15e-6, 0.0)], "restart": [(16e-6,), (12e-6,)], "end": 20e-6})
     with pytest.raises(WaveformError):
         clockwatch.stops_from({"stop": [(3e-6, 0.7)], "restart": 12e-6, "end": 20e-6})
+
+
+def test_current_keeps_its_sign(tmp_path):
+    found, misses = measure(tmp_path, current=lambda when: np.full_like(when, 0.3e-6))
+    assert misses == []
+    assert found["current_ua"] == pytest.approx(-0.3, abs=2e-3)

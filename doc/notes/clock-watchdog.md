@@ -105,10 +105,16 @@ slow corner's worst-case passives at -40 C and the fast corner's best-case passi
 
 ## Planted fault and core check
 
-`tests/faults/watchdog_never_fires.patch` returns the timer resistor to VSS. On a copy of commit
-5ea86d8 with the patch applied, the bench at tt, ss_cold and ff_hot never saw CLK_OK fall, the
-script listed every missed edge, and clock_timeout_max was not measured at any corner, which
-fails the row.
+`tests/faults/watchdog_never_fires.patch` returns the timer resistor to VSS, so CLK_OK never
+falls. The first measurement treated a stop without a fall as a miss and printed no figure. In
+the sign-off of commit f4fd7e1 (a clean clone's `bash .ci/run`) the faults check then failed:
+a row without a value is a crash to signoff, not a catch, and "no item of
+spec:clock_timeout_max went from pass to fail". A stop that never fires now counts with its
+whole length as its timeout, a lower bound (14 us, or 14.5 us for the mid-rail stop measured from
+its last full edge), and prints `unfired_stops`. The row's maximum of 10 us then fails on a
+figure. A stop shorter than 10 us that never fires could not bound the timeout that way, so it
+stays a miss, and a stop without a fall has no recovery to time. On a patched copy at tt and
+0.90 V, `signoff sim signoff/baftrip.toml clockwatch` gave clock_timeout_max = 14.5 us, missed.
 
 With the watchdog inside bor_core, `signoff sim signoff/baftrip.toml trip --corner tt
 --samples 0` at commit 5ea86d8 gave a falling trip point of 1.07948 V, against 1.07949 V with
