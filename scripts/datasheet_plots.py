@@ -162,6 +162,27 @@ def phase_plot(run, run_name, out):
     save(figure, out / "datasheet-phases.png", run_name)
 
 
+# Clock loss: CLK stops low and then high while the rail sags
+
+def clockloss_plot(run, run_name, out):
+    figure, axes = plt.subplots(len(CORNERS), 1, figsize=(6.4, 4.6), sharex=True)
+    for axis, corner in zip(axes, CORNERS):
+        waves, _ = waves_of(single_folder(run, "clockloss", corner), "clockloss")
+        time = waves.time * 1e6
+        axis.plot(time, waves["clk"], color="lightgrey", linewidth=0.6, label="CLK")
+        axis.plot(time, waves["vdd"], color="black", linewidth=1, label="rail")
+        axis.plot(time, waves["clk_ok"] - 0.02, color="tab:orange", linewidth=1, label="CLK_OK")
+        axis.plot(time, waves["bor"], color=COLOURS[corner], linewidth=1, label="BOR")
+        axis.set_ylabel(f"{corner} (V)", fontsize=8)
+        axis.set_ylim(-0.1, 1.5)
+        axis.tick_params(labelsize=8)
+    axes[0].legend(fontsize=7, loc="upper right", ncol=4)
+    axes[-1].set_xlabel("time (us)")
+    axes[0].set_title("CLK stopped low, then high, while the rail falls to 0.90 V", fontsize=10)
+    figure.tight_layout()
+    save(figure, out / "datasheet-clockloss.png", run_name)
+
+
 # A 1 ms rising ramp in the model
 
 def model_ramp_plot(run, run_name, out):
@@ -204,6 +225,7 @@ def main(argv=None):
         decision_plot(run, run_name, out)
         function_plot(run, run_name, out)
         phase_plot(run, run_name, out)
+        clockloss_plot(run, run_name, out)
         model_ramp_plot(model_run, run_name, out)
     except WaveformError as error:
         print(f"error: {error}", file=sys.stderr)

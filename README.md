@@ -42,90 +42,122 @@ The watchdog needs no bias current, so a clock that stops at power-up keeps BOR 
 
 ## Results
 
-All figures below come from the CI run of commit bf47e77 in a fresh clone on this machine
-(`bash .ci/run` with an empty HOME, 2026-12-22, 8 cores), which ended SIGNOFF PASS. The divider,
-preamplifier and latch are simulated from their capacitance extractions. The bias and clock
-generator are not drawn and run as schematics, and so does the counter, as the kit's cell
-netlists in the function, supply and 10 us ramp runs and as event-driven logic behind kit cells
-in the step, 100 us ramp and fall runs (see the note on the event-driven counter). That is why
-signoff prints "on the schematic" for every transistor row. Mismatch rows use 40 fixed-seed
-samples at each listed corner.
+All figures below come from the CI run of commit 107d17b in a fresh clone on this machine
+(`bash .ci/run` with an empty HOME, 2026-12-23, 8 cores), which ended SIGNOFF PASS in every
+configuration. Mismatch rows use 40 fixed-seed samples at each listed corner. The other rows,
+and the block rows in the next section, run without mismatch.
 
-| Row | Limit | Figure | Worst corner | Status |
+The view column says what each figure was simulated on. signoff prints "on the schematic" for
+every transistor row, because some blocks are still schematics.
+
+| View | What ran |
+| --- | --- |
+| blocks extracted | divider, preamplifier and latch each from its own capacitance extraction, joined by ideal nodes in `bor_core`; bias, clock generator and watchdog as schematics |
+| counter as cells | the deglitch counter as the kit's cell netlists from the synthesised netlist |
+| counter as RTL | the counter's RTL in ngspice's event-driven simulator (d_cosim on Icarus) behind kit cells at its pins |
+| schematic | the block alone as its schematic |
+| model | `baftrip/model.py` with parameters from block simulations of the blocks extracted |
+
+The core is not drawn as one cell yet, so no figure comes from an extracted core and the wiring
+between the blocks is not in any of them.
+
+| Row | Limit | Figure | Worst corner | View |
 | --- | --- | --- | --- | --- |
-| trip_spread, falling trip at 3 sigma | 1.060 to 1.100 V | 1.0732 to 1.0853 V | ff_hot | met, extracted core |
-| trip_spread_stretch | 1.070 to 1.090 V | 1.0732 to 1.0853 V | ff_hot | met (stretch), extracted core |
-| step_assert, 1.20 V to 0.90 V, 40 samples | at most 3 clocks | 2.291 clocks | ss_cold | met, schematic |
-| ramp_release, 10 us and 100 us ramps | at least 1.05 V | 1.1026 V | ff_hot, 100 us | met, schematic |
-| model_ramp_release, 1 ms ramps | at least 1.05 V | 1.0722 V | ff_hot | met, model |
-| fall_delay at 15 mV/us, from the run's own static trip | at most 4 us | 1.703 us | ss_cold | met, extracted core |
-| supply_current | at most 10 uA | 8.27 uA | tt | met, schematic |
-| model_agreement, model minus transistors | within 3 mV | +0.20 mV | tt | met, model and extracted core |
-| function_tt | 0 wrong states | 0 | tt | met, schematic |
-| function | 0 wrong states | 0 | every corner | met, schematic |
-| autozero_phase_margin | at least 60 deg | 101.8 deg | tt | met, schematic |
-| bias_startup | at most 5 us | 0.475 us | ss_cold | met, schematic |
-| noise, estimate from .noise | at most 1 mV | 0.359 mV | ff_hot | met (stretch), schematic |
-| logic_bench | 0 mismatches | 0 | RTL and gates | met |
-| logic_reset | 0 unknowns | 0 | RTL and gates | met |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | 0, 989.09 ns, 0.09 ns | slow and fast Liberty, 5% derate | met |
+| trip_spread, falling trip at 3 sigma | 1.060 to 1.100 V | 1.0715 to 1.0858 V | ff_hot | blocks extracted, no counter |
+| trip_spread_stretch | 1.070 to 1.090 V | 1.0715 to 1.0858 V, met | ff_hot | blocks extracted, no counter |
+| step_assert, 1.20 V to 0.90 V, 40 samples | at most 3 clocks | 2.279 to 2.291 clocks | ss_cold | blocks extracted, counter as RTL |
+| ramp_release, 100 us ramps | at least 1.05 V | 1.1026 V | ff_hot | blocks extracted, counter as cells |
+| ramp_release, 10 us ramps | at least 1.05 V | 1.1999 V | tt | blocks extracted, counter as cells |
+| model_ramp_release, 1 ms ramps | at least 1.05 V | 1.0722 V | ff_hot | model |
+| fall_delay at 15 mV/us, from the run's own static trip | at most 4 us | 1.703 us | ss_cold | blocks extracted, counter as RTL |
+| supply_current | at most 10 uA | 8.50 uA | tt | blocks extracted, counter as cells |
+| model_agreement, model minus transistors | within 3 mV | +0.15 mV | tt | model against blocks extracted |
+| function_tt, function | 0 wrong states | 0 | every corner | blocks extracted, counter as cells |
+| autozero_phase_margin | at least 60 deg | 101.8 deg | tt | divider and preamplifier extracted, bias schematic |
+| bias_startup | at most 5 us | 0.475 us | ss_cold | schematic |
+| noise, estimate from .noise | at most 1 mV | 0.511 mV, met | ff_hot | divider, preamplifier and latch extracted, bias schematic |
+| logic_bench, logic_reset | 0 mismatches, 0 unknowns | 0, 0 | | RTL and gates in Icarus |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | 0, 989.1 ns, 0.09 ns | slow and fast Liberty, 5% derate | OpenROAD flow |
+| clock_loss_assert (project row) | at most 10 us | 8.43 us | ss_cold | blocks extracted, counter as RTL |
+| clock_loss_release (project row) | 0 errors | 0 | every corner | blocks extracted, counter as RTL |
+| clock_timeout_min, clock_timeout_max (project rows) | 2.5 to 10 us | 2.888 to 8.647 us | ff_hot and ss_cold at 0.90 V | schematic |
+| clock_recovery (project row) | at most 30 ns | 6.3 ns | ss_cold at 0.90 V | schematic |
+| clock_false_fires (project row) | 0 | 0 | every corner | schematic |
 
-The trip point averages 1.0802 V at tt and ss_cold and 1.0793 V at ff_hot, with a sigma of 1.6
-to 2.0 mV. It is found by bisection of a held rail to a 1 mV bracket, and on three samples at
-each corner it agrees with the old 1 mV/us ramp within that resolution (see the trip-bisection
-note). The extracted trip point moved by at most 1 mV, one bracket, from the schematic's at the
-three corners without mismatch. The step bench starts with the counter released and steps at
-1.905 us, the worst phase of a sweep over one clock at ss_cold (see the step-phase note), and the
-fall bench times its delay from the static trip point that the same run finds first. The three
-planted circuit faults fail their rows: a bias resistor a tenth as long raises the supply current
-to 31 uA, a counter that releases after seven high decisions fails its testbench, and CaP built
-with 27 units lowers the model's lowest release on 1 ms ramps to 1.031 to 1.037 V. The layout fault fails LVS
-in the divider's own configuration.
+The trip point averages 1.0795 V at tt, 1.0793 V at ss_cold and 1.0785 V at ff_hot, with a
+sigma of 2.11, 1.79 and 2.35 mV. It is found by bisection of a held rail to a 1 mV bracket, and
+on three samples at each corner it agrees with the old 1 mV/us ramp within that resolution (see
+the trip-bisection note). These are new mismatch draws: the watchdog's devices now sit in
+`bor_core` ahead of the divider and take part in the draw, so each seed reaches the analog blocks
+with other values. The run of bf47e77, before the watchdog, gave 1.0732 to 1.0853 V with sigmas
+of 1.6 to 2.0 mV, and the difference is within what 40 samples can tell apart.
+
+The step bench starts with the counter released and steps at 1.905 us, the worst phase of a
+sweep over one clock at ss_cold (see the step-phase note). The kit-cell counter from reset gives
+the same figure within 0.0006 clocks on the first four samples (`make step-compare`, recorded in
+the event-driven counter note). The 100 us ramps release while the rail is still rising, so they
+show the kit-cell counter leaving reset and releasing on a ramp at every corner. The 10 us ramps
+release after the ramp has reached 1.20 V. The fall bench times its delay from the static trip
+point that the same run finds first.
+
+With CLK stopped low and then high while the rail falls to 0.90 V, BOR asserts 2.62, 4.76 and
+8.43 us after the last edge at ff_hot, tt and ss_cold, and after each restart it is released on
+exactly the eighth high decision. The watchdog alone times out in 2.89 to 8.65 us for CLK stopped
+high, low or at half the rail at 0.90 and 1.32 V, comes back within 6.3 ns of the first edge,
+and adds 0.23 uA to the supply at tt (clock-watchdog note).
+
+The four planted circuit faults fail their rows: a bias resistor a tenth as long raises the
+supply current, a counter that releases after seven high decisions fails its testbench, CaP
+built with 27 units lowers the model's lowest release on 1 ms ramps below 1.05 V, and a watchdog
+whose timer resistor returns to VSS never fires, so its timeout reads as the whole 14.5 us
+stop. The layout fault fails LVS in the divider's own configuration.
 
 ### The model against the transistors
 
-The model (`baftrip/model.py`, see the model note) takes its parameters from block simulations
-that its bench makes at each corner, and runs 10,000 dies a corner. Each of its figures stands
-next to the transistor figure it can be compared with, both from the CI run named above.
+The model (`baftrip/model.py`, see the model note) builds its nominal trip from block terms
+alone (the extracted Cb/Ca and its couplings, the VREF leakage, and the preamplifier, latch and
+charge-injection terms measured on their blocks) and runs 10,000 dies a corner. Each model
+figure below stands beside the transistor figure it compares with, both from the CI run named
+above.
 
-MODEL| Row | Limit | Figure | Worst corner | Status |
-| --- | --- | --- | --- | --- |
-| trip_spread, falling trip at 3 sigma | 1.060 to 1.100 V | 1.0732 to 1.0853 V | ff_hot | met, extracted core |
-| trip_spread_stretch | 1.070 to 1.090 V | 1.0732 to 1.0853 V | ff_hot | met (stretch), extracted core |
-| step_assert, 1.20 V to 0.90 V, 40 samples | at most 3 clocks | 2.291 clocks | ss_cold | met, schematic |
-| ramp_release, 10 us and 100 us ramps | at least 1.05 V | 1.1026 V | ff_hot, 100 us | met, schematic |
-| model_ramp_release, 1 ms ramps | at least 1.05 V | 1.0722 V | ff_hot | met, model |
-| fall_delay at 15 mV/us, from the run's own static trip | at most 4 us | 1.703 us | ss_cold | met, extracted core |
-| supply_current | at most 10 uA | 8.27 uA | tt | met, schematic |
-| model_agreement, model minus transistors | within 3 mV | +0.20 mV | tt | met, model and extracted core |
-| function_tt | 0 wrong states | 0 | tt | met, schematic |
-| function | 0 wrong states | 0 | every corner | met, schematic |
-| autozero_phase_margin | at least 60 deg | 101.8 deg | tt | met, schematic |
-| bias_startup | at most 5 us | 0.475 us | ss_cold | met, schematic |
-| noise, estimate from .noise | at most 1 mV | 0.359 mV | ff_hot | met (stretch), schematic |
-| logic_bench | 0 mismatches | 0 | RTL and gates | met |
-| logic_reset | 0 unknowns | 0 | RTL and gates | met |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | 0, 989.09 ns, 0.09 ns | slow and fast Liberty, 5% derate | met |
+| Figure | Corner | Model | Transistors |
+| --- | --- | --- | --- |
+| Trip point without mismatch | tt | 1.08004 V | 1.07989 V (bisection of the core, 0.19 mV bracket) |
+| Trip point without mismatch | ss_cold | 1.08006 V | 1.08009 V |
+| Trip point without mismatch | ff_hot | 1.07916 V | 1.07895 V |
+| Trip sigma | tt, ss_cold, ff_hot | 1.95, 1.77, 2.16 mV | 2.11, 1.79, 2.35 mV (40 samples) |
+| Trip at minus and plus 3 sigma | ff_hot | 1.0727 to 1.0857 V | 1.0715 to 1.0855 V |
+| Lowest release, rising ramp | ff_hot | 1.0722 V on 1 ms ramps | 1.1026 V on 100 us ramps |
+| Noise at the rail | ff_hot | 0.52 mV (storage 0.26, preamplifier 0.43, latch 0.13) | 0.511 mV, the noise row's estimate |
 
-The model's spread is a little wider than the 40 transistor samples show, and its lowest release
-over 10,000 dies on a 1 ms ramp lies 22 mV or more above the specification's 1.05 V. On the
-100 us ramps the transistors release near 1.103 V, because the rail climbs 24 mV during the
-eight high decisions that release needs. On a 1 ms ramp it climbs only 2.4 mV in that time.
+The model's nominal trip lies 0.15 mV above the core's bisection at tt, the locked agreement
+row, and within 0.21 mV at the other corners. Its sigma is a little below the 40 samples' at
+each corner, which is within the spread of a 40-sample estimate. Its lowest release over
+10,000 dies on a 1 ms ramp lies 22 mV or more above the specification's 1.05 V. On the 100 us
+ramps the transistors release near 1.103 V, because the rail climbs 24 mV during the eight high
+decisions that release needs. On a 1 ms ramp it climbs only 2.4 mV in that time. scipy's
+Clopper-Pearson bound puts the yield above 99.97% at 95% confidence at every corner, which is
+all that 10,000 dies can show. The normal fit to the dies puts under 1e-12 ppm outside 1.060 to
+1.100 V.
 
 The counter goes through the kit's stock OpenROAD flow (`make flow`) on a 110 x 110 um die, and
 the flow's own reports give no violation and the slacks above (see the counter-flow note). The
 datasheet (`doc/datasheet.md`) gives the figures for integration, with its plots.
 
-`signoff/pending` holds no row. Two cases stay open in the design review: row 11, because BOR
-keeps its last state when CLK stops and no clock-loss detector is built, and row 16, because the
-sign-off's CPU time depends on the machine (see Simulation cost).
+`signoff/pending` holds no row. The design review keeps open row 16, because the sign-off's CPU
+time depends on the machine (see Simulation cost), and rows 20 to 22, 30 and 33, which wait for
+the core to be drawn as one cell.
 
 ## Layout
 
 The divider, preamplifier and latch are drawn by `layout/bor_layout.py` from the kit's PCells.
 Each has its own sign-off configuration (`signoff/divider.toml`, `preamp.toml`, `latch.toml`)
 with the three corners, zero DRC errors, an LVS match, a capacitance-only extraction and one row
-on the extracted block alone. The monitor's benches simulate the same extractions.
+on the extracted block alone, run without mismatch. The monitor's benches simulate the same
+extractions. Two rule groups were not run on any block: antenna rules, which signoff's DRC does not
+check, and density rules, which it applies only to a cell marked as a finished tile, which no
+block is. The bias, clock
+generator and watchdog are not drawn yet.
 
 | Block | Area | Own row | Figure at tt, ss_cold, ff_hot |
 | --- | --- | --- | --- |
@@ -176,24 +208,26 @@ every failure stands in `signoff/pending`, which `make test` prints at the end.
 | `make rtl` | Runs the counter's testbench on the RTL and on the synthesised gates in Icarus |
 | `make pictures` | Draws the layout pictures in `doc/` from the GDS, the counter's from the flow's |
 | `make datasheet` | Makes the datasheet's plots in `doc/` from a sign-off run folder, named by `DATASHEET_RUN_NAME` |
-| `make test` | Runs the pytest suite and the whole sign-off: `signoff run` on the divider, preamplifier and latch configurations and on `signoff/baftrip.toml`, each under `/usr/bin/time -v` |
+| `make test` | Runs the pytest suite and the whole sign-off: one reference trip run at typical, then `signoff run` on the divider, preamplifier and latch configurations and on `signoff/baftrip.toml`, each under `/usr/bin/time -v`, and prints the CPU time of each |
 | `make trip-compare` | Outside CI: the trip point by bisection and by a 1 mV/us ramp on three samples at each corner |
 | `make step-phase` | Outside CI: the rail step started anywhere in one clock at ss_cold, for the worst phase |
 | `make crossings` | Outside CI: each block's shortest bench at the eight corner crossings, recorded in `doc/crossings.md` |
-| `make cosim` | Compiles the deglitch counter for ngspice's d_cosim, as the step bench, the 100 us ramps and the fall bench simulate it (part of `make`) |
+| `make step-compare` | Outside CI: the step on the first four samples at ss_cold with the event-driven counter released and with the kit-cell counter from reset, compared sample by sample |
+| `make cosim` | Compiles the deglitch counter for ngspice's d_cosim, as the step, fall and clock-loss benches simulate it (part of `make`) |
 
-`.ci/run` installs GNU time if it is missing and the Python packages of `requirements.txt`, and
-calls `make test`. The EDA tools (ngspice, Yosys, Icarus Verilog, KLayout, Magic, Netgen) and the
+`.ci/run` installs GNU time if it is missing and the Python packages of `requirements.txt`, stops
+with a message if a tool, the PDK or the OpenROAD flow (`FLOW_HOME`) is missing, and calls
+`make test`. The EDA tools (ngspice, Yosys, Icarus Verilog, KLayout, Magic, Netgen) and the
 PDK come with the machine image.
 
 ## Layout of the repository
 
 | Folder | Contents |
 | --- | --- |
-| `netlist/` | One hand-written SPICE subcircuit for each analog block, plus `bor_core` and `bor_top` |
+| `netlist/` | One hand-written SPICE subcircuit for each analog block (bias, clock generator, clock watchdog, divider, preamplifier, latch), plus `bor_core` and `bor_top` |
 | `layout/` | The klayout.db script that draws the divider, preamplifier and latch from the kit's PCells |
-| `rtl/` | The deglitch counter, its self-checking testbench and its wrapper for ngspice's event-driven simulation |
-| `bench/` | ngspice testbenches, one for each figure of the specification |
+| `rtl/` | The deglitch counter and its self-checking testbench |
+| `bench/` | ngspice testbenches, one for each figure of the specification, the model's block decks, and the counter's event-driven simulation view (`counter_event.inc`, `bor_deglitch_cosim.sv`) |
 | `baftrip/` | The measurements that read the benches' waveforms, the counter's released state, and the model with its bench |
 | `signoff/` | The sign-off configurations (the monitor and its three drawn blocks), the locked limits and the pending list |
 | `sweeps/` | The configuration of the sweeps that run outside CI |

@@ -2,27 +2,31 @@
 
 Baftrip watches the 1.2 V core rail of a chip on IHP SG13G2 and asserts BOR while the rail is
 below 1.080 V. It runs from the rail it watches, from 0.90 V to 1.32 V and from -40 C to 85 C,
-needs no trim, and draws about 8 uA. The trip point is set by a ratio of capacitors and a 0.500 V
+needs no trim, and draws about 8.5 uA. The trip point is set by a ratio of capacitors and a 0.500 V
 reference, so it does not move with the unit capacitance, the process or the temperature.
 
 Once per clock a capacitive divider weighs the rail against the reference, a preamplifier with
 input offset storage amplifies the difference, and a StrongARM latch decides. A small counter
 turns the decisions into BOR: two consecutive low decisions assert it and eight consecutive high
 ones release it. A single low decision, from a short sag during a frame, leaves BOR released.
+A clock watchdog asserts BOR when CLK stops, because the clock source sits on the same rail and
+may stop in the very brown-out the monitor must catch.
 
 ## Block diagram
 
 ```
-                    VREF (0.500 V)
+                    VREF (0.500 V through 10 kohm)
                       |
  VDD ----------> bor_divider --XP,XN--> bor_preamp --OUTN,OUTP--> bor_latch --DEC--> bor_deglitch --> BOR
-                  ^      ^               ^      ^                   ^         |       ^    ^    ^
-                  |      |               |      |                   |         +-> DEC |    |    |
-                 PH1    PH2            PH1E   NBIAS               STROBE              PH1 BIAS_OK RST_N
-                  |      |               |      |                   |                  |    |
- CLK (1 MHz) --> bor_clockgen -----------+------|-------------------+------------------+    |
-                                                |                                           |
-                                             bor_bias --------------------------------------+
+                  ^      ^               ^      ^                   ^         |       ^   ^   ^   ^
+                  |      |               |      |                   |         +-> DEC |   |   |   |
+                 PH1    PH2            PH1E   NBIAS               STROBE             PH1  |   |  RST_N
+                  |      |               |      |                   |                 |   |   |
+ CLK (1 MHz) -+-> bor_clockgen ----------+------|-------------------+-----------------+   |   |
+              |                                 |                                         |   |
+              |                              bor_bias ---------------------------- BIAS_OK   |
+              |                                                                               |
+              +-> bor_clockwatch ------------------------------------------------------ CLK_OK
 ```
 
 During PH1 the preamplifier sits in unity feedback and stores its own offset on the top plates
@@ -68,14 +72,14 @@ rail through 1 ohm. Larger source impedances or loads were not simulated.
 
 ## Electrical characteristics
 
-Every figure below comes from the CI run of commit bf47e77 (`bash .ci/run` in a fresh clone,
-2026-12-22), which ended SIGNOFF PASS. The divider, preamplifier and latch are simulated from
-their capacitance extractions, and the bias and clock generator from their schematics, so the
-source column says "extracted core" where the drawn blocks decide the figure. The counter runs
-as the kit's cell netlists in the function, supply and 10 us ramp runs, and as its RTL in
-ngspice's event-driven simulator behind kit cells in the step, 100 us ramp and fall runs.
-Mismatch figures use 40 fixed-seed samples at each listed corner. Minimum and maximum are taken
-over the three corners below, typical is the tt figure.
+Every figure below comes from the CI run of commit 107d17b (`bash .ci/run` in a fresh clone,
+2026-12-23), which ended SIGNOFF PASS. The source column names what ran. "Blocks extracted"
+means the divider, preamplifier and latch each from its own capacitance extraction, joined by
+ideal nodes, with the bias, clock generator and watchdog as schematics. The counter runs as the
+kit's cell netlists ("cells") or as its RTL in ngspice's event-driven simulator behind kit cells
+("RTL"). The core is not yet drawn as one cell, so the wiring between the blocks is in no
+figure. Mismatch figures use 40 fixed-seed samples at each listed corner. Minimum and maximum
+are taken over the three corners below, typical is the tt figure.
 
 | Corner | MOS | Rail | Temperature | Resistors and capacitors |
 | --- | --- | --- | --- | --- |
@@ -85,35 +89,40 @@ over the three corners below, typical is the tt figure.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 | --- | --- | --- | --- | --- | --- | --- |
-| Falling trip point, mean | 40 samples a corner | 1.0793 | 1.0802 | 1.0802 | V | extracted core |
-| Falling trip point, sigma | 40 samples a corner | 1.61 | 1.71 | 2.01 | mV | extracted core |
-| Falling trip point, mean minus 3 sigma | 40 samples a corner | 1.0732 | 1.0751 | 1.0753 | V | extracted core |
-| Falling trip point, mean plus 3 sigma | 40 samples a corner | 1.0850 | 1.0853 | 1.0853 | V | extracted core |
-| Release, rising ramp 0.90 to 1.20 V in 100 us | starting in reset | 1.1026 | 1.1028 | 1.1030 | V | schematic |
-| Release, rising ramp 0.90 to 1.20 V in 10 us | starting in reset | 1.1999 | 1.1999 | 1.1999 | V | schematic |
-| Assertion after a step from 1.20 to 0.90 V | ss_cold, 40 samples, worst phase | 2.279 | | 2.291 | clocks | schematic |
-| Assertion delay, rail falling at 15 mV/us | from the crossing of the static trip point | 1.522 | 1.565 | 1.703 | us | extracted core |
-| Supply current, BOR released | tt only | | 8.27 | | uA | schematic |
-| Rail-referred noise sigma | estimate from .noise | 0.250 | 0.299 | 0.359 | mV | schematic |
-| Bias start-up, to within 5% | from zero current | 0.342 | 0.418 | 0.475 | us | schematic |
-| Preamplifier phase margin in offset storage | | 101.8 | 101.8 | 104.2 | deg | schematic |
+| Falling trip point, mean | 40 samples a corner | 1.0785 | 1.0795 | 1.0795 | V | blocks extracted |
+| Falling trip point, sigma | 40 samples a corner | 1.79 | 2.11 | 2.35 | mV | blocks extracted |
+| Falling trip point, mean minus 3 sigma | 40 samples a corner | 1.0715 | 1.0731 | 1.0740 | V | blocks extracted |
+| Falling trip point, mean plus 3 sigma | 40 samples a corner | 1.0847 | 1.0858 | 1.0858 | V | blocks extracted |
+| Release, rising ramp 0.90 to 1.20 V in 100 us | starting in reset | 1.1026 | 1.1027 | 1.1030 | V | blocks extracted, cells |
+| Release, rising ramp 0.90 to 1.20 V in 10 us | starting in reset | 1.1999 | 1.1999 | 1.1999 | V | blocks extracted, cells |
+| Assertion after a step from 1.20 to 0.90 V | ss_cold, 40 samples, worst phase | 2.279 | | 2.291 | clocks | blocks extracted, RTL |
+| Assertion delay, rail falling at 15 mV/us | from the crossing of the static trip point | 1.522 | 1.565 | 1.703 | us | blocks extracted, RTL |
+| Assertion after CLK stops, rail falling to 0.90 V | from the last CLK edge, stopped low or high | 2.62 | 4.76 | 8.43 | us | blocks extracted, RTL |
+| Watchdog timeout | CLK stopped high, low or at half the rail, rail 0.90 and 1.32 V | 2.89 | 5.0 | 8.65 | us | watchdog schematic |
+| Watchdog recovery | from the first CLK edge after a stop | | | 6.3 | ns | watchdog schematic |
+| Supply current, BOR released | tt only | | 8.50 | | uA | blocks extracted, cells |
+| Rail-referred noise sigma | estimate from .noise | 0.442 | 0.442 | 0.511 | mV | divider, preamplifier and latch extracted |
+| Bias start-up, to within 5% | from zero current | 0.342 | 0.418 | 0.475 | us | bias schematic |
+| Preamplifier phase margin in offset storage | | 101.8 | 101.8 | 104.2 | deg | divider and preamplifier extracted |
 | Low decisions to assert BOR | consecutive | | 2 | | | RTL and gates |
 | High decisions to release BOR | consecutive | | 8 | | | RTL and gates |
 
 The model (`baftrip/model.py`) decides clock by clock with its parameters taken from block
 simulations at each corner, and runs 10,000 dies a corner through 1 ms ramps from reset with
-noise drawn for every decision. Its block simulations, in the same CI run, read the extracted
-divider, preamplifier and latch.
+noise drawn for every decision. Its nominal trip is built from block terms alone, and its block
+simulations, in the same CI run, read the extracted divider, preamplifier and latch. All
+10,000 dies trip within 1.060 to 1.100 V at every corner, and 10,000 dies can bound the yield
+from below at 99.97% with 95% confidence.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 | --- | --- | --- | --- | --- | --- | --- |
-| Release, rising ramp 0.90 to 1.20 V in 1 ms | lowest of 10,000 dies | 1.0722 | 1.0746 | 1.0756 | V | model |
-| Release, rising ramp in 1 ms | mean of 10,000 dies | 1.0817 | 1.0825 | 1.0825 | V | model |
-| Assertion, falling ramp 1.20 to 0.90 V in 1 ms | over 10,000 dies | 1.0689 | 1.0795 | 1.0872 | V | model |
-| Falling trip point, mean minus 3 sigma | 10,000 dies | 1.0727 | 1.0745 | 1.0751 | V | model |
-| Falling trip point, mean plus 3 sigma | 10,000 dies | 1.0852 | 1.0857 | 1.0857 | V | model |
-| Dies with the trip point within 1.060 to 1.100 V | 10,000 dies | | 100 | | % | model |
-| Model trip point minus the transistors' | no mismatch | 0.01 | 0.20 | 0.21 | mV | model against extracted core |
+| Release, rising ramp 0.90 to 1.20 V in 1 ms | lowest of 10,000 dies | 1.0722 | 1.0746 | 1.0747 | V | model |
+| Release, rising ramp in 1 ms | mean of 10,000 dies | 1.0818 | 1.0826 | 1.0826 | V | model |
+| Assertion, falling ramp 1.20 to 0.90 V in 1 ms | over 10,000 dies | 1.0689 | 1.0794 | 1.0872 | V | model |
+| Falling trip point, mean minus 3 sigma | 10,000 dies | 1.0727 | 1.0742 | 1.0748 | V | model |
+| Falling trip point, mean plus 3 sigma | 10,000 dies | 1.0854 | 1.0859 | 1.0859 | V | model |
+| Dies with the trip point within 1.060 to 1.100 V | 10,000 dies, one-sided 95% bound | 99.97 | | | % | model |
+| Model trip point minus the transistors' | no mismatch | -0.03 | 0.15 | 0.21 | mV | model against blocks extracted |
 
 The typical assertion figure on the falling ramp is the mean over the dies at tt, and its
 minimum and maximum are the extremes over every die and corner.
@@ -169,9 +178,20 @@ the rail recovers.
 ## Application notes
 
 The clock must run whenever the rail is above 0.90 V. The counter moves only on PH1 edges, so
-with CLK stopped BOR keeps its last state however low the rail falls. A clock source that
-stops on a sagging rail therefore hides the brown-out, and the monitor has no clock-loss
-detector.
+the clock watchdog times each half period of CLK with two RC timers that need no bias. When
+CLK stops high, low or near half the rail, its CLK_OK falls within 2.5 to 10 us and asserts BOR
+and clears the count, as RST_N does. The first clock edge after the stop brings CLK_OK back
+within 30 ns, and BOR is released after eight high decisions. A clock that is slower than about
+200 kHz (a half period near the shortest timeout) may trip the watchdog, and a clock that never
+starts keeps BOR asserted.
+
+![Clock loss](datasheet-clockloss.png)
+
+The plot above is the clock-loss run at each corner: CLK stops low at 3.5 us and high at 24 us,
+the rail falls to 0.90 V after each stop and returns before CLK does, and BOR is released on the
+eighth high decision after each restart. While CLK is held at half the rail the watchdog's input
+stage draws about 5.9 uA, and while it is stopped high or low about 0.41 uA (tt, 1.2 V), both
+only while the clock is lost.
 
 VREF is sampled onto the Cb banks every clock and sees the same charge whatever the decision,
 so its source impedance adds no decision-dependent error. The reference must settle within PH2
