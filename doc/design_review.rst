@@ -73,9 +73,8 @@ the documents as landed in commit 830830f, and rows 29 to 33 from a review of th
      - low
      - The model takes a systematic term from a run without mismatch at 1.080 V at each corner,
        and the systematic budget is 3 mV.
-     - ``model_agreement``, +0.20 mV at tt in the CI run of bf47e77. The systematic term
-       comes from a run of the core held at 1.080 V, separate from the bisection that the
-       row compares with, so the row checks the model's gain, rail gain and residue.
+     - ``model_agreement``. The systematic term from a run of the core was later found to make
+       the row blind to a model error and was replaced by block terms (row 25).
    * - 7
      - Off VREF switches leak at the fast corner and 85 C. Through the 10 kohm source this droops
        VREF by up to 0.6 mV, which nothing in the budget carried.
@@ -97,9 +96,9 @@ the documents as landed in commit 830830f, and rows 29 to 33 from a review of th
        in the whole-circuit benches, where one fall run stalled. The step bench, the 100 us
        ramps and the fall bench then took the counter as event-driven logic (rows 15 to 19), and
        the step bench starts with it released by its logic.
-     - The user and system time of the whole ``signoff run``, recorded in the README with its
-       run: 105 CPU minutes in the CI run of bf47e77. Row 16 keeps the machine dependence
-       open.
+     - The user and system time of the whole ``signoff run``, which CI prints and the README
+       records with its run: 129 CPU minutes in the CI run of 107d17b. Row 16 keeps the
+       machine dependence open.
    * - 9
      - The fall bench took the trip point from its own 15 mV/us decisions, so a decision path
        that lags three clocks would trip 45 mV low and still read about 1.9 us.
@@ -235,7 +234,7 @@ the documents as landed in commit 830830f, and rows 29 to 33 from a review of th
        more. ``make step-compare`` runs the first samples at ss_cold both ways, and the README
        and datasheet name the view behind each figure. The event-driven view lives under
        ``bench/``.
-     - ``ramp_release`` (100 us ramps on kit cells, @RAMP100@), and the comparison recorded in
+     - ``ramp_release`` (100 us ramps on kit cells, 1.1026 to 1.1030 V in the CI run of 107d17b), and the comparison recorded in
        the event-driven counter note.
    * - 24
      - The function measurement passed a waveform cut short at 21 us, before the dip, the
@@ -254,7 +253,7 @@ the documents as landed in commit 830830f, and rows 29 to 33 from a review of th
      - The model's nominal trip is built from block terms alone (the extracted Cb/Ca and its
        couplings, the leakage, and the preamplifier, latch and injection terms measured on their
        blocks) and compared with the core's bisection.
-     - ``model_agreement`` (@AGREE@), and pytest cases in which 1% more Cb moves the model's trip
+     - ``model_agreement`` (+0.15 mV at tt in the CI run of 107d17b), and pytest cases in which 1% more Cb moves the model's trip
        by 10.8 mV and 1 fF from XP to BAP moves it by about 1.5 mV.
    * - 26
      - The latch-noise term was the preamplifier's output noise over A, and the latch's own noise
@@ -263,7 +262,7 @@ the documents as landed in commit 830830f, and rows 29 to 33 from a review of th
      - An estimate of the latch's input-referred noise from .noise of the latch held in
        integration, carried as its own term beside the preamplifier noise, and the noise row's
        estimate includes the compare phase.
-     - The model bench at every corner and ``noise`` (@NOISE@).
+     - The model bench at every corner and ``noise`` (0.442 to 0.511 mV in the CI run of 107d17b).
    * - 27
      - The model bench had no test of its arithmetic, and its decks were Python strings, one of
        them a third copy of the bisection loop.

@@ -236,31 +236,32 @@ PDK come with the machine image.
 
 ## Simulation cost
 
-The CI run of bf47e77 spent 105 CPU minutes (6,260 s user and 62 s system from
+The CI run of 107d17b spent 129 CPU minutes (7,680 s user and 55 s system from
 `/usr/bin/time -v`) in `signoff run signoff/baftrip.toml`, faults, the model and the counter's
 flow included, and took 19.4 minutes of wall time on 8 cores. The three block configurations
-took under 20 CPU s each, and the whole of `.ci/run` 19.8 minutes. The limit is 150 CPU minutes,
-so that a CI machine with two cores finishes within its 120 minutes.
+took under 20 CPU s each, and the whole of `.ci/run` about 21 minutes. The limit is 150 CPU
+minutes, so that a CI machine with two cores finishes within its 120 minutes. CI prints these
+figures at the end of `make test`, beside one reference trip run at typical (22 CPU s in that
+run), so that a run on another machine can be scaled.
 
 | Bench | Runs | CPU minutes | Counter |
 | --- | --- | --- | --- |
-| trip (core alone) | 120 | 37 | none |
-| ramp | 6 | 18 | transistors (10 us), event-driven (100 us) |
-| function | 3 | 17 | transistors |
-| step | 40 | 12 | event-driven, released start |
-| model | 3 | 6 | none |
-| fall | 3 | 4 | event-driven |
-| supply | 1 | 3 | transistors |
-| faults (supply, counter testbench, model) | 3 | about 8 | |
-| flow, rtl, stability, startup, noise | 13 | about 1 | |
+| trip (core alone) | 120 | 38 | none |
+| ramp, 100 us | 3 | 27 | cells |
+| function | 3 | 17 | cells |
+| step | 40 | 12 | RTL, released start |
+| ramp, 10 us | 3 | 6 | cells |
+| clock loss | 3 | 6 | RTL, released start |
+| model | 3 | 5 | none |
+| fall | 3 | 5 | RTL |
+| supply | 1 | 3 | cells |
+| faults (supply, model, counter testbench, watchdog) | 4 | about 7 | |
+| flow, rtl, clockwatch, stability, startup, noise | 19 | about 1 | |
 
 The CPU minutes of each bench are the summed wall times of its runs, one ngspice thread each,
-with eight running at once. Two changes brought the run from 364 CPU minutes (CI run of
-2c78c90) to 105. The step bench, the 100 us ramps and the fall bench simulate the counter as
-event-driven logic behind kit cells, which costs 45% as much a clock, and the step bench starts
-with the counter released by its logic instead of waiting 8 us for a release (see the note on
-the event-driven counter and rows 15 to 19 of the design review). The rest is the machine: the
-same work cost 183 CPU minutes on this machine before those changes, and one trip run took 17.8
-CPU s here against 44 s on the machine of the earlier CI runs. On a machine as slow as that one
-the run would need about 250 CPU minutes, which row 16 of the design review keeps open (see the
-simulation-budget note).
+with eight running at once. Against the CI run of bf47e77 (105 CPU minutes), the 100 us ramps
+on the kit-cell counter added about 15 minutes, the clock-loss bench 6, the watchdog's rows and
+fault under 1, and the watchdog in every whole-circuit run a little to each. The machine still
+matters: one trip run took 44 CPU s on the machine of the earlier CI runs of 2c78c90 and
+b4fad19, against 20 to 22 s here, and on such a machine this sign-off would need about 260 CPU
+minutes. Row 16 of the design review keeps that open (see the simulation-budget note).

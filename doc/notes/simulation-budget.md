@@ -134,3 +134,30 @@ b4fad19 and 2c78c90, where one trip run took 2.4 times as long, the same run wou
 250 CPU minutes. That case stays open as row 16 of the design review. The levers left are the
 trip row (37 minutes for 120 core runs) and the function row (17 minutes, with the transistor
 counter at every corner).
+
+## The CI run of 107d17b
+
+The 100 us ramps now run the kit-cell counter, because the ramp row is worded on transistors,
+and the monitor gained a clock watchdog with its own rows and a whole-circuit clock-loss bench.
+CI now prints the CPU time of every sign-off run beside one reference trip run at typical. The
+CI run of 107d17b, in a fresh clone on this machine with 8 cores, took 7,680 s user and 55 s
+system, **129 CPU minutes**, in 19.4 minutes of wall time, and ended SIGNOFF PASS. Its reference
+trip run took 22.2 CPU s. No row, corner or sample count changed.
+
+| Bench | CI run of bf47e77 | CI run of 107d17b | What changed |
+| --- | --- | --- | --- |
+| ramp | 18 | 33 | 100 us ramps on the kit-cell counter (27 minutes for three, 7 CPU s a clock) |
+| clock loss | not built | 6 | three runs of about 45 us, event-driven counter |
+| watchdog rows and fault | not built | under 1 | six block runs of about 3 CPU s, six more under the fault |
+| trip | 37 | 38 | the watchdog in the core |
+| model and its fault | about 11 | about 8 | block terms instead of a run of the core held at 1.080 V |
+| everything else | about 40 | about 41 | the watchdog in every whole-circuit run |
+| whole sign-off | 105 | 129 | |
+
+Each row's cost comes from the summed wall times of its run folders, eight runs at a time, so
+the split is good to a few percent. Scaled by the reference trip run, a machine as slow as that
+of the CI runs of 2c78c90 and b4fad19 (44 CPU s for one trip run) would need about 260 CPU
+minutes, so row 16 of the design review stays open. The levers left are the same: the trip row
+(38 minutes for 120 core runs), the 100 us ramps and the function row, which the specification
+words on transistors at every corner.
+
