@@ -28,6 +28,10 @@ The figures come from `/usr/bin/time -v signoff sim signoff/baftrip.toml flow` o
 | flow.setup_slack_ns | 989.09 | worst slack max in 6_finish.rpt |
 | flow.hold_slack_ns | 0.09 | worst path of report_checks -path_delay min in 6_finish.rpt |
 
+The counter later took the clock watchdog's CLK_OK as a second asynchronous clear, which adds
+one and2 cell in front of the four resets. In the CI run of 107d17b the flow gave the same three
+figures (0 violations, 989.1 ns of setup slack and 0.09 ns of hold slack).
+
 Both slacks are already the worst over the two corners, because the flow loads both. The finish report prints no worst hold line, so hold is read from the reported hold paths.
 
 ## Failures met
