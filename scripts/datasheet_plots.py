@@ -112,23 +112,34 @@ def decision_plot(run, run_name, out):
 
 # BOR through the function sequence
 
-def function_plot(run, run_name, out):
+def corner_panels(run, bench, traces, title, path, run_name, ylim):
+    """One panel a corner of a whole-circuit run, with traces of (label, column, colour, offset).
+
+    A colour of None takes the corner's own.
+    """
     figure, axes = plt.subplots(len(CORNERS), 1, figsize=(6.4, 4.6), sharex=True)
     for axis, corner in zip(axes, CORNERS):
-        waves, _ = waves_of(single_folder(run, "function", corner), "function")
+        waves, _ = waves_of(single_folder(run, bench, corner), bench)
         time = waves.time * 1e6
-        axis.plot(time, waves["vdd"], color="black", linewidth=1, label="rail")
-        axis.plot(time, waves["bor"], color=COLOURS[corner], linewidth=1, label="BOR")
+        for label, name, colour, offset in traces:
+            axis.plot(time, waves[name] + offset, color=colour or COLOURS[corner], linewidth=1, label=label)
+        axis.set_ylabel(f"{corner} (V)", fontsize=8)
+        axis.set_ylim(*ylim)
+        axis.tick_params(labelsize=8)
+        yield axis, waves
+    axes[0].legend(fontsize=7, loc="lower right", ncol=len(traces))
+    axes[-1].set_xlabel("time (us)")
+    axes[0].set_title(title, fontsize=10)
+    figure.tight_layout()
+    save(figure, path, run_name)
+
+
+def function_plot(run, run_name, out):
+    traces = [("rail", "vdd", "black", 0.0), ("BOR", "bor", None, 0.0)]
+    for axis, waves in corner_panels(run, "function", traces, "Rail and BOR through the function sequence",
+                                     out / "datasheet-function.png", run_name, (-0.1, 1.4)):
         for when in crossings(waves, "bor", rising=True):
             axis.axvline(when * 1e6, color="grey", linestyle=":", linewidth=0.8)
-        axis.set_ylabel(f"{corner} (V)", fontsize=8)
-        axis.set_ylim(-0.1, 1.4)
-        axis.tick_params(labelsize=8)
-    axes[0].legend(fontsize=7, loc="lower right", ncol=2)
-    axes[-1].set_xlabel("time (us)")
-    axes[0].set_title("Rail and BOR through the function sequence", fontsize=10)
-    figure.tight_layout()
-    save(figure, out / "datasheet-function.png", run_name)
 
 
 # Phases and BOR around the glitch of the function sequence
@@ -165,22 +176,12 @@ def phase_plot(run, run_name, out):
 # Clock loss: CLK stops low and then high while the rail sags
 
 def clockloss_plot(run, run_name, out):
-    figure, axes = plt.subplots(len(CORNERS), 1, figsize=(6.4, 4.6), sharex=True)
-    for axis, corner in zip(axes, CORNERS):
-        waves, _ = waves_of(single_folder(run, "clockloss", corner), "clockloss")
-        time = waves.time * 1e6
-        axis.plot(time, waves["clk"], color="lightgrey", linewidth=0.6, label="CLK")
-        axis.plot(time, waves["vdd"], color="black", linewidth=1, label="rail")
-        axis.plot(time, waves["clk_ok"] - 0.02, color="tab:orange", linewidth=1, label="CLK_OK")
-        axis.plot(time, waves["bor"], color=COLOURS[corner], linewidth=1, label="BOR")
-        axis.set_ylabel(f"{corner} (V)", fontsize=8)
-        axis.set_ylim(-0.1, 1.5)
-        axis.tick_params(labelsize=8)
-    axes[0].legend(fontsize=7, loc="upper right", ncol=4)
-    axes[-1].set_xlabel("time (us)")
-    axes[0].set_title("CLK stopped low, then high, while the rail falls to 0.90 V", fontsize=10)
-    figure.tight_layout()
-    save(figure, out / "datasheet-clockloss.png", run_name)
+    # CLK_OK is drawn a little low, so that it shows beside the rail
+    traces = [("CLK", "clk", "lightgrey", 0.0), ("rail", "vdd", "black", 0.0),
+              ("CLK_OK", "clk_ok", "tab:orange", -0.02), ("BOR", "bor", None, 0.0)]
+    for _ in corner_panels(run, "clockloss", traces, "CLK stopped low, then high, while the rail falls to 0.90 V",
+                           out / "datasheet-clockloss.png", run_name, (-0.1, 1.5)):
+        pass
 
 
 # A 1 ms rising ramp in the model
