@@ -154,10 +154,10 @@ def injection_charge(stored, opened, ct):
 
 
 def clock_timing(results):
-    """td from the strobe to the counting PH1 edge, and the lead of the sampling instant on the strobe."""
+    """td from the strobe to the counting PH1 edge, and how long before the strobe the rail is sampled."""
     resolve, sampling = need(results, ["resolve", "sampling"], "clock")
     if not 0 < resolve < model.CLOCK_PERIOD or not 0 < sampling < model.CLOCK_PERIOD:
-        raise BenchError(f"clock: td {resolve:g} s or sampling lead {sampling:g} s is outside one clock")
+        raise BenchError(f"clock: td {resolve:g} s or sampling advance {sampling:g} s is outside one clock")
     return resolve, sampling
 
 

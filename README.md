@@ -58,8 +58,7 @@ every transistor row, because some blocks are still schematics.
 | schematic | the block alone as its schematic |
 | model | `baftrip/model.py` with parameters from block simulations of the blocks extracted |
 
-The core is not drawn as one cell yet, so no figure comes from an extracted core and the wiring
-between the blocks is not in any of them.
+The core is not drawn as one cell yet, so the wiring between the blocks is in no figure.
 
 | Row | Limit | Figure | Worst corner | View |
 | --- | --- | --- | --- | --- |

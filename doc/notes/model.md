@@ -155,7 +155,7 @@ The parameters behind them:
 | Noise held on the plates | 0.104 mV | 0.090 mV | 0.116 mV |
 | Preamplifier noise at the latch inputs | 1.18 mV | 1.05 mV | 1.30 mV |
 | Latch noise at its inputs, integration time | 0.49 mV, 0.84 ns | 1.09 mV, 0.86 ns | 0.40 mV, 0.84 ns |
-| td, sampling lead on the strobe | 107, 500 ns | 177, 500 ns | 64, 500 ns |
+| td, sampling instant before the strobe | 107, 500 ns | 177, 500 ns | 64, 500 ns |
 
 The preamplifier and the latch are drawn symmetric, so their offsets and the injection of the
 nominal die are below 0.04 mV at the rail. The block-built trip point therefore differs from
