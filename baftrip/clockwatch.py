@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from baftrip.measure import CLOCK_PERIOD, WaveformError, crossings, read_events, read_waves, report
+from baftrip.measure import CLOCK_PERIOD, WaveformError, crossings, event_rows, read_events, read_waves, report
 
 SIGNALS = ["vdd", "clk", "clk_ok", "timer_high", "timer_low", "isupply"]
 EVENTS = ["stop", "restart", "end"]
@@ -32,15 +32,10 @@ class Stop:
     restart: float
 
 
-def rows(value):
-    """Event values as a list of tuples, whether the log held one line or several."""
-    return [(value,)] if isinstance(value, float) else list(value)
-
-
 def stops_from(events):
     """Pair each stop with the restart that follows it. A mismatch is an error, not a miss."""
-    stops = rows(events["stop"])
-    restarts = rows(events["restart"])
+    stops = event_rows(events, "stop")
+    restarts = event_rows(events, "restart")
     if any(len(row) != 2 for row in stops) or any(len(row) != 1 for row in restarts):
         raise WaveformError("stop events need a time and a level, restart events a time")
     if not isinstance(events["end"], float):
