@@ -143,7 +143,9 @@ The counter goes through the kit's stock OpenROAD flow (`make flow`) on a 110 x 
 the flow's own reports give no violation and the slacks above (see the counter-flow note). The
 datasheet (`doc/datasheet.md`) gives the figures for integration, with its plots.
 
-`signoff/pending` holds no row. The design review keeps open row 16, because the sign-off's CPU
+`signoff/pending` holds no row that signoff judges. It lists the parts of the plan not built yet
+(the core drawn as one cell, the layouts of the bias, clock generator and watchdog, the macro and
+the selectable threshold with its fault). The design review keeps open row 16, because the sign-off's CPU
 time depends on the machine (see Simulation cost), and rows 20 to 22, 30 and 33, which wait for
 the core to be drawn as one cell.
 
