@@ -7,19 +7,19 @@ export TMPDIR ?= /tmp
 CONFIG = signoff/baftrip.toml
 BLOCKS = signoff/divider.toml signoff/preamp.toml signoff/latch.toml
 RTL = rtl/bor_deglitch.sv
-GDS = build/layout/bor_divider.gds build/layout/bor_preamp.gds build/layout/bor_latch.gds
+DRAWN = divider preamp latch
+GDS = $(foreach block,$(DRAWN),build/layout/bor_$(block).gds)
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: step-compare all layout pictures datasheet sim sim-function rtl flow test pytest signoff clean trip-compare step-phase crossings cosim
 
 all: build/bor_deglitch.sp build/bor_deglitch_released.ic cosim layout
 
-# Divider, preamplifier and latch drawn from the kit's PCells
+# Blocks drawn from the kit's PCells, one script a block
 layout: $(GDS)
 
-$(GDS) &: layout/bor_layout.py
-	mkdir -p build/layout
-	klayout -zz -r layout/bor_layout.py
+build/layout/%.gds: layout/%.py layout/common.py
+	klayout -zz -r $<
 
 build/bor_deglitch.sp: $(RTL) scripts/synth_deglitch.tcl
 	mkdir -p build
@@ -49,7 +49,7 @@ PYTHON_EXE ?= python3
 COUNTER_GDS = build/flow/results/ihp-sg13g2/bor_deglitch/base/6_final.gds
 
 pictures: layout
-	for cell in divider preamp latch; do \
+	for cell in $(DRAWN); do \
 	  $(PYTHON_EXE) scripts/layout_png.py build/layout/bor_$$cell.gds bor_$$cell doc/layout-$$cell.png; \
 	done
 	test -f $(COUNTER_GDS) || bash flow/run_flow.sh
