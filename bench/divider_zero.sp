@@ -1,4 +1,5 @@
 Baftrip divider zero crossing on two held rail levels
+.include layout_shift.inputs
 .param vdd=1.2 vref=0.5 vlow=1.07 vhigh=1.09 cinput=40f
 
 * Rail, one level a clock, changed early in PH1

@@ -5,7 +5,8 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from common import IDENTITY, METALS, MIRROR, TEXT, label, place, rect, via_stack, write  # noqa: E402
+from common import (IDENTITY, METALS, MIRROR, TEXT, keep_fill_off, label, place, rect,  # noqa: E402
+                    via_stack, write)
 
 # Divider array plan
 # Rows 0 to 9 are active, P and N in turn, and row -1, row 10 and columns -1 and 16 form the
@@ -35,12 +36,16 @@ SPARE_P = (4, 15)
 SPARE_N = (5, 0)
 
 # Bottom-plate lines
-# Every column carries all four bottom-plate nets on Metal4 from the lower ring row to the
-# upper one. Each line then crosses every row gap once, and XP and XN see each net's lines
-# equally, so their coupling drops out of V(XP) - V(XN).
+# Every column carries all four bottom-plate nets on Metal3 from the lower ring row to the
+# upper one, under a Metal4 grid on VSS that fills the row and column gaps of the Metal5
+# plates. The top plates then see no bottom-plate line, and what coupling is left is each
+# unit's own, which scales with the bank.
 BOTTOM_NET = {"CaP": "BAP", "CbP": "BBP", "CaN": "BAN", "CbN": "BBN"}
 LINE_OFFSET = {"BAP": 0.1, "BBP": 0.8, "BBN": 2.2, "BAN": 2.9}
 LINE_TOP = DIVIDER_ROWS * DIVIDER_ROW_PITCH + DIVIDER_UNIT
+LINE_DROP_Y = -6.0
+GAP_CENTRE = DIVIDER_UNIT + 0.75
+ROW_SHIELD, COLUMN_SHIELD = 1.2, 0.6
 
 # Bottom-plate tracks on Metal3 under the array, supplies on Metal4, clocks on Metal3
 DIVIDER_TRACK_Y = {"BAP": -7.0, "BBP": -8.2, "BAN": -9.4, "BBN": -10.6,
@@ -50,16 +55,17 @@ DIVIDER_TRACK_LAYER = {"BAP": "Metal3", "BBP": "Metal3", "BAN": "Metal3", "BBN":
 DIVIDER_CLOCK_Y = {"PH1": -25.0, "PH1B": -26.2, "PH2": -27.4, "PH2B": -28.6}
 DIVIDER_TRACK_LEFT, DIVIDER_TRACK_RIGHT = -1.0, DIVIDER_WIDTH + 1.0
 
-# Top-plate strips, stubs and buses
+# Top-plate strips and buses
+# The ring dummies sit at the array pitch with both plates on VSS. The XP strips stop at
+# column 0 and reach their bus over the left ring column on TopMetal2, and the XN strips
+# mirror them on the right.
 STRIP_LOW, STRIP_HIGH = 0.24, 2.76
-# The ring columns stand 0.75 um further out than the array pitch. Their bottom plates are
-# tied to the top plate, and at the pitch each one coupled about 0.5 fF to the unit beside it.
-RING_GAP = 0.75
-RING_LEFT = -DIVIDER_PITCH - RING_GAP
+RING_LEFT = -DIVIDER_PITCH
 STUB_END = RING_LEFT - 1.82
-BUS_RIGHT = STUB_END - 1.68
-BUS_LEFT = BUS_RIGHT - 2.5
+BUS_X = RING_LEFT + DIVIDER_UNIT / 2
+BUS_WIDTH = 2.6
 BUS_TOP = 52.0
+TOP_VIA_X = DIVIDER_UNIT / 2
 
 # Switches, left half for XP; the XN ones are their mirror images
 DIVIDER_DEVICE_Y = -22.0
@@ -95,15 +101,19 @@ def bank_map():
 
 
 def unit_origin(row, column):
-    if column < 0:
-        return column * DIVIDER_PITCH - RING_GAP, row * DIVIDER_ROW_PITCH
-    if column >= DIVIDER_COLUMNS:
-        return column * DIVIDER_PITCH + RING_GAP, row * DIVIDER_ROW_PITCH
     return column * DIVIDER_PITCH, row * DIVIDER_ROW_PITCH
+
+
+def draw_top_via2(cell, x, y, trans=IDENTITY):
+    for name, size in (("TopMetal1", 1.9), ("TopMetal2", 2.0), ("TopVia2", 0.9)):
+        rect(cell, name, x - size / 2, y - size / 2, x + size / 2, y + size / 2, trans)
 
 
 def draw_divider_array(cell):
     banks = bank_map()
+    ring_right = DIVIDER_WIDTH - RING_LEFT
+    array_low = -DIVIDER_ROW_PITCH - 0.6
+    array_high = DIVIDER_ROWS * DIVIDER_ROW_PITCH + DIVIDER_UNIT + 0.6
 
     for row in range(-1, DIVIDER_ROWS + 1):
         for column in range(-1, DIVIDER_COLUMNS + 1):
@@ -113,32 +123,45 @@ def draw_divider_array(cell):
     # Active units down to their column line
     for (row, column), bank in banks.items():
         x, y = unit_origin(row, column)
+        line_x = x + LINE_OFFSET[BOTTOM_NET[bank]]
+        rect(cell, "Metal4", line_x - 0.195, y + 0.9, line_x + 0.195, y + 2.1)
         for dy in (-0.205, 0.205):
-            line_x = x + LINE_OFFSET[BOTTOM_NET[bank]]
-            via_stack(cell, line_x, y + 1.5 + dy, "Metal4", "Metal5", DIVIDER_PADS)
+            via_stack(cell, line_x, y + 1.5 + dy, "Metal3", "Metal5", DIVIDER_PADS)
 
-    # Column lines down to their tracks
+    # Column lines, dropping to Metal4 below the array to cross the tracks
     for column in range(DIVIDER_COLUMNS):
         for net, offset in LINE_OFFSET.items():
             x = column * DIVIDER_PITCH + offset
-            rect(cell, "Metal4", x - 0.2, DIVIDER_TRACK_Y[net] - 0.3, x + 0.2, LINE_TOP)
+            rect(cell, "Metal3", x - 0.2, LINE_DROP_Y - 0.2, x + 0.2, LINE_TOP)
+            via_stack(cell, x, LINE_DROP_Y, "Metal3", "Metal4", DIVIDER_PADS)
+            rect(cell, "Metal4", x - 0.2, DIVIDER_TRACK_Y[net] - 0.3, x + 0.2, LINE_DROP_Y)
             via_stack(cell, x, DIVIDER_TRACK_Y[net], "Metal3", "Metal4", DIVIDER_PADS)
 
-    # Dummy ring rows on VSS
-    ring_right = DIVIDER_WIDTH - RING_LEFT
+    # VSS grid on Metal4
+    # Plates under the ring, strips under every row and column gap of the Metal5 plates
     for row in (-1, DIVIDER_ROWS):
-        line_y = row * DIVIDER_ROW_PITCH + 1.5
-        rect(cell, "Metal3", RING_LEFT + 0.3, line_y - 0.3, ring_right - 0.3, line_y + 0.3)
-        for column in range(-1, DIVIDER_COLUMNS + 1):
-            x, _ = unit_origin(row, column)
-            via_stack(cell, x + 1.5, line_y, "Metal3", "Metal5", DIVIDER_PADS)
-
-    # Ring rows to the VSS track, on Metal3 up the centre and Metal4 below the array
-    ring_low, ring_high = -DIVIDER_ROW_PITCH + 1.5, DIVIDER_ROWS * DIVIDER_ROW_PITCH + 1.5
+        y = row * DIVIDER_ROW_PITCH
+        rect(cell, "Metal4", RING_LEFT - 0.6, y - 0.6, ring_right + 0.6, y + DIVIDER_UNIT + 0.6)
+    for trans in (IDENTITY, db.DTrans(MIRROR, DIVIDER_WIDTH, 0)):
+        rect(cell, "Metal4", RING_LEFT - 0.6, array_low, -0.45, array_high, trans)
+    for row in range(-1, DIVIDER_ROWS):
+        y = row * DIVIDER_ROW_PITCH + GAP_CENTRE
+        rect(cell, "Metal4", RING_LEFT, y - ROW_SHIELD / 2, ring_right, y + ROW_SHIELD / 2)
+    for column in range(-1, DIVIDER_COLUMNS):
+        x = column * DIVIDER_PITCH + GAP_CENTRE
+        rect(cell, "Metal4", x - COLUMN_SHIELD / 2, array_low, x + COLUMN_SHIELD / 2, array_high)
     centre = DIVIDER_CENTRE_X
-    rect(cell, "Metal3", centre - 0.3, ring_low, centre + 0.3, ring_high)
-    via_stack(cell, centre, ring_low, "Metal3", "Metal4", DIVIDER_PADS)
-    rect(cell, "Metal4", centre - 0.2, DIVIDER_TRACK_Y["VSS"], centre + 0.2, ring_low)
+    rect(cell, "Metal4", centre - 0.2, DIVIDER_TRACK_Y["VSS"], centre + 0.2, array_low)
+    keep_fill_off(cell, ["Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"],
+                  RING_LEFT - 0.6, array_low, ring_right + 0.6, array_high)
+
+    # Ring dummies on the grid
+    for row in range(-1, DIVIDER_ROWS + 1):
+        for column in range(-1, DIVIDER_COLUMNS + 1):
+            if (row, column) in banks or (row, column) in (SPARE_P, SPARE_N):
+                continue
+            x, y = unit_origin(row, column)
+            via_stack(cell, x + 1.5, y + 1.5, "Metal4", "Metal5", DIVIDER_PADS)
 
     # Spare dummies share the plate of the ring dummy beside them
     for row, column in (SPARE_P, SPARE_N):
@@ -150,27 +173,40 @@ def draw_divider_array(cell):
             rect(cell, "Metal5", RING_LEFT + DIVIDER_UNIT, low, x, high)
 
     # Top-plate strips on TopMetal1
-    # Every row strip runs over the ring dummies at both ends and ties their bottom plates to
-    # itself through a TopVia1 outside the MIM, so that they are shorted and LVS drops them.
+    # Ring-row strips run the whole width. In an active row the strip covers the active units
+    # alone, and each end has a pad of its own over the ring dummy (and the spare beside it),
+    # tied to the dummy's bottom plate through a TopVia1 outside the MIM.
     for row in range(-1, DIVIDER_ROWS + 1):
         y = row * DIVIDER_ROW_PITCH
         left, right = STUB_END, DIVIDER_WIDTH - STUB_END
-        if 0 <= row < DIVIDER_ROWS and DIVIDER_ROW_SIDES[row] == "P":
-            left = BUS_LEFT
-        if 0 <= row < DIVIDER_ROWS and DIVIDER_ROW_SIDES[row] == "N":
-            right = DIVIDER_WIDTH - BUS_LEFT
-        rect(cell, "TopMetal1", left, y + STRIP_LOW, right, y + STRIP_HIGH)
+        if 0 <= row < DIVIDER_ROWS:
+            first = 1 if (row, 0) == SPARE_N else 0
+            last = DIVIDER_COLUMNS - 2 if (row, DIVIDER_COLUMNS - 1) == SPARE_P else DIVIDER_COLUMNS - 1
+            start, end = first * DIVIDER_PITCH + STRIP_LOW, last * DIVIDER_PITCH + STRIP_HIGH
+            rect(cell, "TopMetal1", start, y + STRIP_LOW, end, y + STRIP_HIGH)
+            pad_end = (first - 1) * DIVIDER_PITCH + STRIP_HIGH
+            pad_start = (last + 1) * DIVIDER_PITCH + STRIP_LOW
+            rect(cell, "TopMetal1", left, y + STRIP_LOW, pad_end, y + STRIP_HIGH)
+            rect(cell, "TopMetal1", pad_start, y + STRIP_LOW, right, y + STRIP_HIGH)
+        else:
+            rect(cell, "TopMetal1", left, y + STRIP_LOW, right, y + STRIP_HIGH)
         for end in (IDENTITY, db.DTrans(MIRROR, DIVIDER_WIDTH, 0)):
             top = y + DIVIDER_UNIT + 0.6
             rect(cell, "Metal5", RING_LEFT - 1.5, y - 0.6, RING_LEFT - 0.6, top, end)
             rect(cell, "TopVia1", RING_LEFT - 1.4, y + 1.29, RING_LEFT - 0.98, y + 1.71, end)
 
-    # Top-plate buses beside the array
-    rect(cell, "TopMetal1", BUS_LEFT, STRIP_LOW, BUS_RIGHT, BUS_TOP)
-    rect(cell, "TopMetal1", DIVIDER_WIDTH - BUS_RIGHT, STRIP_LOW, DIVIDER_WIDTH - BUS_LEFT, BUS_TOP)
-    bus_x = (BUS_LEFT + BUS_RIGHT) / 2
-    label(cell, "TopMetal1", "XP", bus_x, BUS_TOP - 1.0, 0.4, TEXT)
-    label(cell, "TopMetal1", "XN", DIVIDER_WIDTH - bus_x, BUS_TOP - 1.0, 0.4, TEXT)
+    # Top-plate buses on TopMetal2 over the ring columns
+    for side, trans in (("P", IDENTITY), ("N", db.DTrans(MIRROR, DIVIDER_WIDTH, 0))):
+        rows = [row for row in range(DIVIDER_ROWS) if DIVIDER_ROW_SIDES[row] == side]
+        bus_low = min(rows) * DIVIDER_ROW_PITCH + STRIP_LOW
+        rect(cell, "TopMetal2", BUS_X - BUS_WIDTH / 2, bus_low, BUS_X + BUS_WIDTH / 2, BUS_TOP, trans)
+        for row in rows:
+            y = row * DIVIDER_ROW_PITCH
+            rect(cell, "TopMetal2", BUS_X - BUS_WIDTH / 2, y + STRIP_LOW, TOP_VIA_X + 1.0,
+                 y + STRIP_HIGH, trans)
+            draw_top_via2(cell, TOP_VIA_X, y + DIVIDER_UNIT / 2, trans)
+    label(cell, "TopMetal2", "XP", BUS_X, BUS_TOP - 1.0, 0.4, TEXT)
+    label(cell, "TopMetal2", "XN", DIVIDER_WIDTH - BUS_X, BUS_TOP - 1.0, 0.4, TEXT)
 
 
 def draw_divider_switch(cell, switch, trans):

@@ -94,6 +94,7 @@ def draw_latch(layout):
     N3 = P2 + 5.25
     C5 = N3 + 1.5
     TAP_TOP = N3 + 2.3
+    STROBE_TOP = TAP_TOP + 0.6
     WELL = (P1 - 0.6, P2 + 2.65)
     EDGE_TAP = 7.7
     EDGE_VSS = 8.6
@@ -169,7 +170,7 @@ def draw_latch(layout):
         latch_vertical(cell, m1["a"], C1[2], C3[0], side)
         latch_vertical(cell, m3["b"], C1[2], C3[2], side)
         latch_vertical(cell, m14["b"], C1[2], C4[3], side)
-        latch_vertical(cell, -0.7, C0, C4[0], side)
+        latch_vertical(cell, -0.7, C0, STROBE_TOP, side)
 
         # Set-reset PMOS row, strips down into C3
         m22 = latch_mos(cell, "pmos", 0.6, 0.13, -1.815, P2, side)
@@ -295,7 +296,9 @@ def draw_latch(layout):
     # Ports
     label(cell, "Metal2", "INP", m3["g"] - 0.3, C0, 0.16)
     label(cell, "Metal2", "INN", -m3["g"] + 0.3, C0, 0.16)
-    label(cell, "Metal2", "STROBE", 0, C0, 0.16)
+    # STROBE enters at the top, on the far side of the latch from its inputs
+    rect(cell, "Metal3", -0.81, STROBE_TOP - 0.11, 0.81, STROBE_TOP + 0.11)
+    label(cell, "Metal3", "STROBE", 0, STROBE_TOP, 0.16)
     label(cell, "Metal1", "VSS", 0, TAP_BOTTOM, 0.16)
     label(cell, "Metal1", "VDD", -EDGE_TAP, (WELL[0] + WELL[1]) / 2, 0.16)
     label(cell, "Metal3", "DEC", m25["b"], (C4[0] + C4[1]) / 2, 0.16)

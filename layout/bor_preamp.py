@@ -23,18 +23,21 @@ TAIL_RIGHT = -8.6
 TAIL_BAR = (-8.3, -7.9)
 TAIL_GATE = (-13.1, -12.7)
 VSS_BAR = (-14.0, -13.6)
-NBIAS_Y = -5.4
-VSS_RAIL = (-7.0, -6.2)
+NBIAS_Y = -7.4
+VSS_RAIL = (-9.0, -8.2)
 FEEDBACK_X = -7.9
 FEEDBACK_DUMMY_X = -9.6
-FEEDBACK_Y = 6.0
-INP_BAR_Y = 5.6
-PH1EB_Y = 9.1
-PH1E_Y = 9.8
+FEEDBACK_Y = 8.0
+INP_BAR_Y = 7.6
+PH1EB_Y = 11.1
+PH1E_Y = 11.8
 LOAD_X = -6.65
-LOAD_Y = 11.15
+LOAD_Y = 13.15
 LOAD_WIDTH = 2.54
+LOAD = {"w": "0.5u", "l": "16.42u", "b": "3"}
 PREAMP_EDGE = 14.0
+PAIR_DUMMY_ROWS = (5.0, -5.0)
+LOAD_DUMMY_SHIFT = 3.94
 
 
 def preamp_via1(cell, x, y, trans=IDENTITY):
@@ -122,9 +125,8 @@ def draw_preamp_half(cell, side, gate_rows, drain_rows, gate_net, drain_net):
     # Load
     # Both loads keep one orientation. The PCell's heads differ by 20 nm, so the right-hand load
     # is a shifted copy, with VDD on its left leg and OUTP on its right one.
-    load = {"w": "0.5u", "l": "16.42u", "b": "3"}
     load_x = LOAD_X if side == IDENTITY else -LOAD_X - LOAD_WIDTH
-    place(cell, "rhigh", load, db.DTrans(load_x, LOAD_Y))
+    place(cell, "rhigh", LOAD, db.DTrans(load_x, LOAD_Y))
     rect(cell, "Metal1", drain_x - 0.16, LOAD_Y - 0.44, drain_x + 0.16, LOAD_Y - 0.12, side)
     preamp_via1(cell, drain_x, LOAD_Y - 0.28, side)
 
@@ -148,26 +150,45 @@ def draw_preamp(layout):
                      "INP", "OUTN")
     draw_preamp_half(cell, MIRROR, (1.0, -1.0), ((0.0, -0.54, 0.54),), "INN", "OUTP")
 
+    # End dummies of the pair, every terminal on the shield and so on VSS
+    for y in PAIR_DUMMY_ROWS:
+        place(cell, "nmos", nmos, db.DTrans(db.DTrans.R90, PAIR_HALF, y - 0.69))
+        for side in (IDENTITY, MIRROR):
+            rect(cell, "GatPoly", -6.0, y - 0.35, -5.1, y + 0.35, side)
+            preamp_gate_contact(cell, -5.77, y, side)
+            rect(cell, "Metal1", -5.93, y - 0.62, -4.9, y + 0.62, side)
+            preamp_via1(cell, -5.4, y, side)
+
+    # End dummies of the loads, shorted and tied to VDD on Metal3
+    for dummy_x, strap_x in ((LOAD_X - LOAD_DUMMY_SHIFT, -3.5),
+                             (-LOAD_X - LOAD_WIDTH + LOAD_DUMMY_SHIFT, 3.5)):
+        place(cell, "rhigh", LOAD, db.DTrans(dummy_x, LOAD_Y))
+        rect(cell, "Metal1", dummy_x + 0.02, LOAD_Y - 0.43, dummy_x + 2.52, LOAD_Y - 0.15)
+        tie_x = dummy_x + LOAD_WIDTH / 2
+        for x in (tie_x, strap_x):
+            via_stack(cell, x, LOAD_Y - 0.29, "Metal1", "Metal3", PREAMP_PADS)
+        rect(cell, "Metal3", min(tie_x, strap_x), LOAD_Y - 0.48, max(tie_x, strap_x), LOAD_Y - 0.10)
+
     # Substrate rail and bias line
     edge = PREAMP_EDGE
-    place(cell, "ptap1", {"w": f"{2 * edge - 0.4}u", "l": "0.6u"}, db.DTrans(-edge + 0.2, -6.9))
+    place(cell, "ptap1", {"w": f"{2 * edge - 0.4}u", "l": "0.6u"}, db.DTrans(-edge + 0.2, -8.9))
     rect(cell, "Metal1", -edge, VSS_RAIL[0], edge, VSS_RAIL[1])
     rect(cell, "Metal2", -13.1, NBIAS_Y - 0.19, 13.1, NBIAS_Y + 0.19)
-    label(cell, "Metal1", "VSS", 0.0, -6.6, 0.2)
+    label(cell, "Metal1", "VSS", 0.0, -8.6, 0.2)
     label(cell, "Metal2", "NBIAS", 0.0, NBIAS_Y, 0.2)
 
     # Shield over the pair
     # The outer rows are INP's, so without this plate the extraction couples the middle of the
     # phase lines to INP 7 aF more than to INN. It is tied to VSS on Metal3 across NBIAS.
-    rect(cell, "Metal2", -5.8, -3.8, 5.8, 3.8)
+    rect(cell, "Metal2", -5.8, -5.8, 5.8, 5.8)
     preamp_via2(cell, 0.0, -3.4)
-    rect(cell, "Metal3", -0.3, -6.8, 0.3, -3.2)
-    via_stack(cell, 0.0, -6.6, "Metal1", "Metal3", PREAMP_PADS)
+    rect(cell, "Metal3", -0.3, -8.8, 0.3, -3.2)
+    via_stack(cell, 0.0, -8.6, "Metal1", "Metal3", PREAMP_PADS)
 
     # Switch well, its tap and the supply strap
-    rect(cell, "NWell", -10.0, 5.1, 10.0, 8.5)
-    place(cell, "ntap1", {"w": "1u", "l": "1u"}, db.DTrans(-0.5, 6.2))
-    rect(cell, "Metal1", -0.2, 6.3, 0.2, LOAD_Y - 0.15)
+    rect(cell, "NWell", -10.0, 7.1, 10.0, 10.5)
+    place(cell, "ntap1", {"w": "1u", "l": "1u"}, db.DTrans(-0.5, 8.2))
+    rect(cell, "Metal1", -0.2, 8.3, 0.2, LOAD_Y - 0.15)
     rect(cell, "Metal1", LOAD_X + 2.06, LOAD_Y - 0.43, -LOAD_X - 2.06, LOAD_Y - 0.15)
     label(cell, "Metal1", "VDD", 0.0, LOAD_Y - 0.29, 0.2)
 
