@@ -18,6 +18,7 @@ REACH_TOLERANCE = 1e-9
 DECISION_MARGIN = 10e-9
 RELEASE_TAIL = 50e-9
 RELEASE_LATENCY = 50e-9
+CLOCK_LOSS_LIMIT = 10e-6
 
 
 class WaveformError(Exception):
@@ -462,12 +463,14 @@ def function_figures(waves, events):
     return result({"errors": errors, "checked_edges": checked, "glitch_lows": glitch_lows}, misses)
 
 
-def clockloss_figures(waves, events, highs_to_release=8):
+def clockloss_figures(waves, events, highs_to_release=8, longest=CLOCK_LOSS_LIMIT):
     """Assertion after each clock stop and the release after each restart.
 
     BOR must rise after the watchdog's CLK_OK falls, within the stop, and stay high until CLK
     returns. After the restart it must fall at the PH1 edge that reads the eighth consecutive high
-    decision. A decision made while BIAS_OK is low counts as low, as in the counter.
+    decision. A decision made while BIAS_OK is low counts as low, as in the counter. A stop longer
+    than the longest allowed assertion in which neither CLK_OK falls nor BOR asserts counts with
+    its whole length, a lower bound that fails the row's maximum.
     """
     stops = event_rows(events, "stop")
     restarts = [row[0] for row in event_rows(events, "restart")]
@@ -498,6 +501,9 @@ def clockloss_figures(waves, events, highs_to_release=8):
             continue
         watchdog = [when for when in crossings(waves, "clk_ok", rising=False, after=held) if when < back]
         asserted = [when for when in crossings(waves, "bor", rising=True, after=held) if when < back]
+        if not watchdog and not asserted and back - held > longest:
+            delays.append(back - held)
+            continue
         if not watchdog:
             misses.append(f"CLK_OK never fell between the stop at {us(held)} and the restart at {us(back)}")
         if not asserted:

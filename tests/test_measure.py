@@ -614,9 +614,17 @@ def test_clockloss_counts_a_release_after_nine_highs():
     assert figures["release_errors"] == 2 and figures["release_highs_min"] == 9
 
 
-def test_clockloss_refuses_a_watchdog_that_never_fires():
+def test_clockloss_counts_the_whole_stop_of_a_watchdog_that_never_fires():
     time, signals, events = clockloss_waves(delays=(None, None))
     figures, misses = measure.clockloss_figures(measure.Waves(time, signals), events)
+    assert not misses
+    assert figures["assert_us"] == pytest.approx(11.5, abs=0.01)
+    assert figures["release_errors"] == 2
+
+
+def test_clockloss_refuses_a_silent_stop_shorter_than_the_limit():
+    time, signals, events = clockloss_waves(delays=(None, None))
+    figures, misses = measure.clockloss_figures(measure.Waves(time, signals), events, longest=12e-6)
     assert figures == {}
     for held, back in (("3.500", "15.000"), ("24.000", "35.500")):
         assert misses_mention(misses, f"CLK_OK never fell between the stop at {held} us and the restart at {back} us")

@@ -1,0 +1,35 @@
+* Falling trip point by bisection of a held rail, on the core named bor_core
+
+* Rail held at one level a clock
+* The operating point is found in PH1 with the bias running, so the first offset storage is
+* already settled and the first decision counts.
+vsupply supply 0 dc 1.08
+.include stimulus.inc
+
+xcore vdd 0 vref clk dec bias_ok ph1 clk_ok bor_core
+xdecload dec 0 cparasitic c=50f
+
+.control
+set wr_singlescale
+set wr_vecnames
+save vdd dec bias_ok ph1 xcore.ph1e xcore.strobe
+
+* Bisection over 1.048 to 1.112 V
+* Six decisions leave a bracket of 1 mV, as fine as the 1 mV/us ramp.
+let decisions = 6
+echo "event bisection_decisions $&decisions"
+let low = 1.048
+let high = 1.112
+let level = 1.08
+stop when time > 1.2e-6
+tran 5n 6.5u
+.include bisection.inc
+
+let vdd = v(vdd)
+let dec = v(dec)
+let ph1 = v(ph1)
+let ph1e = v(xcore.ph1e)
+let strobe = v(xcore.strobe)
+let bias_ok = v(bias_ok)
+wrdata trip.dat vdd dec ph1 ph1e strobe bias_ok
+.endc

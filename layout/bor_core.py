@@ -1,0 +1,192 @@
+# Floorplan and wiring of the Baftrip core
+import os
+import sys
+
+import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from common import IDENTITY, LAYERS, MIRROR, PIN, TEXT, label, rect, via_stack, write  # noqa: E402
+import bor_divider  # noqa: E402
+import bor_latch  # noqa: E402
+import bor_preamp  # noqa: E402
+
+# Placement
+# The divider is drawn at the origin, and its axis of symmetry is the core's. The preamplifier and
+# the latch follow on the axis above it, and the clock generator, the watchdog and the bias sit in
+# one row beyond the latch.
+AXIS = bor_divider.DIVIDER_CENTRE_X
+PREAMP_Y = 66.0
+LATCH_Y = 102.0
+AROUND_AXIS = db.DTrans(MIRROR, 2 * AXIS, 0)
+
+# Top plates to the preamplifier
+# XP leaves its bus on TopMetal2 over a Metal5 shield on VSS and drops to the gate track of INP
+# on Metal3. XN is its mirror image about the axis.
+ROUTE_Y = 55.0
+INPUT_X = AXIS - 7.05
+INPUT_Y = PREAMP_Y - 2.9
+SHIELD_END = INPUT_X - 1.4
+
+# Preamplifier outputs to the latch inputs, on Metal2 over the loads
+OUTPUT_X = AXIS - 6.4
+OUTPUT_TURN_Y = PREAMP_Y + 31.2
+LATCH_INPUT_X = AXIS - 2.03
+LATCH_INPUT_Y = LATCH_Y - 0.9
+
+# Supplies
+# VSS runs up the left side on Metal4, between the top-plate bus and the divider's clock lines,
+# and VDD up the right side on Metal5.
+VSS_X = -8.0
+VDD_X = 86.0
+SUPPLY_WIDTH = 2.0
+CORE_LEFT = -20.0
+
+# Divider clock lines down the left side, outside the VSS line
+DIVIDER_CLOCK_X = {"PH1": -10.0, "PH1B": -11.0, "PH2": -12.0, "PH2B": -13.0}
+
+# Early phases down the right side to the preamplifier's phase lines, NBIAS beyond them
+PH1E_X, PH1EB_X = 47.0, 48.0
+NBIAS_X = 54.0
+OUTPUT_SHIELD = AXIS + 10.25
+
+PADS = {metal: (0.39, 0.39) for metal in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")}
+
+
+def metal_via(cell, x, y, bottom, top, trans=IDENTITY):
+    via_stack(cell, x, y, bottom, top, PADS, trans)
+
+
+def top_metal_stack(cell, x, y, trans=IDENTITY):
+    # TopMetal2 down to Metal3
+    for name, size in (("TopMetal2", 2.0), ("TopVia2", 0.9), ("TopMetal1", 1.9), ("TopVia1", 0.42),
+                       ("Metal5", 0.8)):
+        rect(cell, name, x - size / 2, y - size / 2, x + size / 2, y + size / 2, trans)
+    metal_via(cell, x, y, "Metal3", "Metal5", trans)
+
+
+def vertical(cell, name, x, y1, y2, width=0.4):
+    rect(cell, name, x - width / 2, y1 - width / 2, x + width / 2, y2 + width / 2)
+
+
+def horizontal(cell, name, y, x1, x2, width=0.4):
+    rect(cell, name, x1 - width / 2, y - width / 2, x2 + width / 2, y + width / 2)
+
+
+def port(cell, name, text, x, y):
+    label(cell, name, text, x, y, 0.4, TEXT)
+
+
+def place_block(core, block, x, y):
+    core.insert(db.DCellInstArray(block.cell_index(), db.DTrans(x, y)))
+
+
+def draw_top_plates(core):
+    for trans in (IDENTITY, AROUND_AXIS):
+        bus_x = bor_divider.BUS_X
+        half = bor_divider.BUS_WIDTH / 2
+        rect(core, "TopMetal2", bus_x - half, bor_divider.BUS_TOP - 1.0, bus_x + half, ROUTE_Y + 1.3, trans)
+        rect(core, "TopMetal2", bus_x - half, ROUTE_Y - 1.3, INPUT_X + 1.0, ROUTE_Y + 1.3, trans)
+        top_metal_stack(core, INPUT_X, ROUTE_Y, trans)
+        rect(core, "Metal3", INPUT_X - 0.2, ROUTE_Y, INPUT_X + 0.2, INPUT_Y, trans)
+        metal_via(core, INPUT_X, INPUT_Y, "Metal2", "Metal3", trans)
+
+        # Shield under the route, tied to the divider's VSS grid
+        rect(core, "Metal5", bus_x - half - 1.0, ROUTE_Y - 1.8, SHIELD_END, ROUTE_Y + 1.8, trans)
+        grid_top = bor_divider.DIVIDER_ROWS * bor_divider.DIVIDER_ROW_PITCH + bor_divider.DIVIDER_UNIT
+        rect(core, "Metal4", 10.0, grid_top, 11.0, ROUTE_Y + 0.5, trans)
+        metal_via(core, 10.5, ROUTE_Y, "Metal4", "Metal5", trans)
+
+
+def draw_outputs(core):
+    for trans in (IDENTITY, AROUND_AXIS):
+        preamp_top = PREAMP_Y + bor_preamp.LOAD_Y - 0.12
+        rect(core, "Metal2", OUTPUT_X - 0.15, preamp_top - 0.2, OUTPUT_X + 0.15, OUTPUT_TURN_Y + 0.15, trans)
+        rect(core, "Metal2", OUTPUT_X - 0.15, OUTPUT_TURN_Y - 0.15, LATCH_INPUT_X + 0.15, OUTPUT_TURN_Y + 0.15,
+             trans)
+        rect(core, "Metal2", LATCH_INPUT_X - 0.15, OUTPUT_TURN_Y - 0.15, LATCH_INPUT_X + 0.15, LATCH_INPUT_Y,
+             trans)
+
+
+def draw_divider_clocks(core, top_y):
+    for net, x in DIVIDER_CLOCK_X.items():
+        track_y = bor_divider.DIVIDER_CLOCK_Y[net]
+        vertical(core, "Metal4", x, track_y, top_y)
+        metal_via(core, x, track_y, "Metal3", "Metal4")
+        horizontal(core, "Metal3", track_y, x, bor_divider.DIVIDER_TRACK_LEFT + 0.3, width=0.6)
+
+
+def draw_early_phases(core, top_y):
+    preamp_right = AXIS + 10.0
+    for net, x in (("PH1E", PH1E_X), ("PH1EB", PH1EB_X)):
+        y = PREAMP_Y + (bor_preamp.PH1E_Y if net == "PH1E" else bor_preamp.PH1EB_Y)
+        rect(core, "Metal3", preamp_right - 0.5, y - 0.2, x + 0.2, y + 0.2)
+        metal_via(core, x, y, "Metal3", "Metal4")
+        vertical(core, "Metal4", x, y, top_y)
+
+
+def draw_bias_line(core, top_y):
+    y = PREAMP_Y + bor_preamp.NBIAS_Y
+    rect(core, "Metal2", AXIS + 13.0, y - 0.19, NBIAS_X, y + 0.19)
+    metal_via(core, NBIAS_X, y, "Metal2", "Metal4")
+    vertical(core, "Metal4", NBIAS_X, y, top_y)
+
+
+def draw_supplies(core, top_y):
+    low = bor_divider.DIVIDER_TRACK_Y["VSS"] - 0.3
+    vss_y, vdd_y, vref_y = (bor_divider.DIVIDER_TRACK_Y[net] for net in ("VSS", "VDD", "VREF"))
+    right = bor_divider.DIVIDER_TRACK_RIGHT
+    rect(core, "Metal4", VSS_X - SUPPLY_WIDTH / 2, low, VSS_X + SUPPLY_WIDTH / 2, top_y)
+    horizontal(core, "Metal4", vss_y, VSS_X, bor_divider.DIVIDER_TRACK_LEFT + 0.3, width=0.6)
+    rect(core, "Metal5", VDD_X - SUPPLY_WIDTH / 2, vdd_y - 0.3, VDD_X + SUPPLY_WIDTH / 2, top_y)
+    horizontal(core, "Metal4", vdd_y, right - 0.3, VDD_X, width=0.6)
+    metal_via(core, VDD_X, vdd_y, "Metal4", "Metal5")
+
+    # Reference out to the left edge on Metal5, under the clock lines
+    metal_via(core, bor_divider.DIVIDER_TRACK_LEFT + 0.5, vref_y, "Metal4", "Metal5")
+    horizontal(core, "Metal5", vref_y, CORE_LEFT, bor_divider.DIVIDER_TRACK_LEFT + 0.5, width=0.6)
+    port(core, "Metal5", "VREF", CORE_LEFT + 0.5, vref_y)
+
+    # Preamplifier: VSS rail from the left, VDD strap at the centre from the right
+    rail_y = PREAMP_Y + sum(bor_preamp.VSS_RAIL) / 2
+    horizontal(core, "Metal4", rail_y, VSS_X, AXIS - 13.5, width=0.6)
+    metal_via(core, AXIS - 13.5, rail_y, "Metal1", "Metal4")
+    strap_y = PREAMP_Y + bor_preamp.LOAD_Y - 0.29
+    metal_via(core, AXIS, strap_y, "Metal1", "Metal5")
+    horizontal(core, "Metal5", strap_y, AXIS, VDD_X, width=0.6)
+
+    # Latch: substrate bar from the left, VDD track from the right
+    tap_y = LATCH_Y - 1.7
+    horizontal(core, "Metal4", tap_y, VSS_X, AXIS - 8.6, width=0.5)
+    metal_via(core, AXIS - 8.6, tap_y, "Metal1", "Metal4")
+    vdd_track_y = LATCH_Y + 12.86
+    metal_via(core, AXIS + 7.7, vdd_track_y, "Metal2", "Metal5")
+    horizontal(core, "Metal5", vdd_track_y, AXIS + 7.7, VDD_X, width=0.6)
+
+    # Screens between the preamplifier outputs and the lines beside them
+    for x in (2 * AXIS - OUTPUT_SHIELD, OUTPUT_SHIELD):
+        vertical(core, "Metal4", x, PREAMP_Y + bor_preamp.LOAD_Y, tap_y)
+    horizontal(core, "Metal4", tap_y, AXIS + 8.6, OUTPUT_SHIELD, width=0.5)
+    metal_via(core, AXIS + 8.6, tap_y, "Metal1", "Metal4")
+
+
+def draw_core(layout):
+    core = layout.create_cell("bor_core")
+    divider = bor_divider.draw_divider(layout)
+    preamp = bor_preamp.draw_preamp(layout)
+    latch = bor_latch.draw_latch(layout)
+    place_block(core, divider, 0.0, 0.0)
+    place_block(core, preamp, AXIS, PREAMP_Y)
+    place_block(core, latch, AXIS, LATCH_Y)
+
+    top_y = LATCH_Y + 30.0
+    draw_top_plates(core)
+    draw_outputs(core)
+    draw_divider_clocks(core, top_y)
+    draw_early_phases(core, top_y)
+    draw_bias_line(core, top_y)
+    draw_supplies(core, top_y)
+    return core
+
+
+if __name__ == "__main__":
+    write(draw_core, "bor_core")
