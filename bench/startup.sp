@@ -36,6 +36,9 @@ if abs(tail_final) > 0.3u
   meas tran settle_time when error=0.05 cross=last
   let settle_us = settle_time * 1e6
   print settle_us
+  * Unit current, one of the six tail copies
+  let unit_ua = abs(tail_final) / 6 * 1e6
+  print unit_ua
 else
   echo "settle_us: the bias did not start"
 end
