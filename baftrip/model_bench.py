@@ -11,7 +11,8 @@ from pathlib import Path
 import numpy as np
 
 from baftrip import measure, model
-from baftrip.netlist_caps import NetlistError, input_wiring, read_divider, read_file, unit_geometries
+from baftrip.netlist_caps import (NetlistError, input_wiring, parse_elements, read_divider, read_file, subcircuit_lines,
+                                  unit_geometries)
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "bench"
@@ -241,6 +242,15 @@ def trip_terms(parameters):
 
 # Block simulations of one corner
 
+def drawn_core(netlist_text):
+    """Whether the netlist holds the core's flat extraction, whose top plates carry all their wiring."""
+    try:
+        _, lines = subcircuit_lines(netlist_text, "bor_core")
+    except NetlistError:
+        return False
+    return any(element.model == "cap_cmim" for element in parse_elements(lines))
+
+
 def corner_parameters(folder, header, netlist, vref, temperature):
     """Run the block simulations of one corner and return the model's parameters."""
     header_text = read_file(header)
@@ -249,13 +259,15 @@ def corner_parameters(folder, header, netlist, vref, temperature):
     def inputs(params, deck_header=header, extra=()):
         return inputs_text(deck_header, netlist, params, extra)
 
-    shapes = unit_geometries(netlist_text)
+    cell = "bor_core" if drawn_core(netlist_text) else "bor_divider"
+    shapes = unit_geometries(netlist_text, cell)
     unit_capacitance = {}
     for index, (width, length) in enumerate(shapes):
         name = f"unit{index}"
         results = run_deck(folder, name, "model_unit.sp", inputs({"unit_w": width, "unit_l": length}))
         unit_capacitance[(width, length)] = need(results, ["cunit"], name)[0]
-    divider = read_divider(netlist_text, unit_capacitance, input_wiring(netlist_text))
+    wiring = None if cell == "bor_core" else input_wiring(netlist_text)
+    divider = read_divider(netlist_text, unit_capacitance, wiring, name=cell)
 
     runs = {}
     runs["preamp"] = run_deck(folder, "preamp", "model_preamp.sp",
@@ -291,8 +303,9 @@ def kit_capacitor_library():
 
 
 def transistor_trip(folder, header, netlist):
+    core = [] if drawn_core(read_file(netlist)) else [CORE]
     run_deck(folder, "trip", "model_trip.sp", inputs_text(
-        header, netlist, {"low": TRIP_LOW, "high": TRIP_HIGH, "decisions": TRIP_DECISIONS}, [CORE]))
+        header, netlist, {"low": TRIP_LOW, "high": TRIP_HIGH, "decisions": TRIP_DECISIONS}, core))
     waves = measure.read_waves(folder / "trip" / "trip.dat", measure.DECISION_SIGNALS)
     trip, why = measure.bisection_trip(measure.decisions(waves), resolution=0.3e-3)
     if trip is None:

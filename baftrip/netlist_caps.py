@@ -144,11 +144,13 @@ def read_divider(text, unit_capacitance, extra_loads=None, name="bor_divider"):
     further capacitance on XP and XN, such as the preamplifier's extracted input wiring.
     """
     ports, lines = subcircuit_lines(text, name)
-    upper = {port.upper(): port for port in ports}
-    if "XP" not in upper or "XN" not in upper:
-        raise NetlistError(f"{name} has no ports XP and XN")
-    top = {"p": upper["XP"], "n": upper["XN"]}
     elements = parse_elements(lines)
+    # In the core's flat extraction XP, XN and the clock lines are inner nets, not ports
+    upper = {node.upper(): node for element in elements for node in element.nodes}
+    upper.update({port.upper(): port for port in ports})
+    if "XP" not in upper or "XN" not in upper:
+        raise NetlistError(f"{name} has no nets XP and XN")
+    top = {"p": upper["XP"], "n": upper["XN"]}
 
     pairs = {}
     units = {}
