@@ -23,7 +23,8 @@ XBN2 CKB CK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.
 * runs and its own capacitance to the substrate (about 0.2 pF) is not charged every clock.
 * 2100 um of rhigh (6.2 Mohm) into 28.6 x 28.6 um of MIM (1.23 pF) reaches the detector
 * threshold in about 5 us and draws about 0.2 uA at 1.2 V.
-XR VDD CHARGE VSS rhigh w=0.5u l=2100u
+* Drawn as 36 stripes of 57.675 um with 35 bends, which the model counts as 2100 um.
+XR VDD CHARGE VSS rhigh w=0.5u l=57.675u b=35
 
 * High timer, charging while CLK is high
 * The transmission gate passes the timer up to the threshold even at 0.90 V, ss and -40 C,
@@ -56,9 +57,4 @@ XONH STOPPED HIGH_QUIET STOPPED_N VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.
 XONL STOPPED_N LOW_QUIET VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XOP CLK_OK STOPPED VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XON CLK_OK STOPPED VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-
-* Estimated wire loads
-XWCK CK VSS cparasitic c=5f
-XWCKB CKB VSS cparasitic c=5f
-XWOK CLK_OK VSS cparasitic c=3f
 .ends bor_clockwatch
