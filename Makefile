@@ -5,9 +5,10 @@ SIGNOFF ?= signoff
 export TMPDIR ?= /tmp
 
 CONFIG = signoff/baftrip.toml
-BLOCKS = signoff/divider.toml signoff/preamp.toml signoff/latch.toml
+BLOCKS = signoff/divider.toml signoff/preamp.toml signoff/latch.toml signoff/bias.toml signoff/clockgen.toml \
+  signoff/clockwatch.toml signoff/core.toml
 RTL = rtl/bor_deglitch.sv
-DRAWN = divider preamp latch bias
+DRAWN = divider preamp latch bias clockgen clockwatch core
 GDS = $(foreach block,$(DRAWN),build/layout/bor_$(block).gds)
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
@@ -20,6 +21,8 @@ layout: $(GDS)
 
 build/layout/%.gds: layout/%.py layout/common.py
 	klayout -zz -r $<
+
+build/layout/bor_core.gds: $(filter-out layout/bor_core.py,$(wildcard layout/bor_*.py))
 
 build/bor_deglitch.sp: $(RTL) scripts/synth_deglitch.tcl
 	mkdir -p build
