@@ -7,7 +7,7 @@ export TMPDIR ?= /tmp
 CONFIG = signoff/baftrip.toml
 BLOCKS = signoff/divider.toml signoff/preamp.toml signoff/latch.toml
 RTL = rtl/bor_deglitch.sv
-DRAWN = divider preamp latch
+DRAWN = divider preamp latch clockgen
 GDS = $(foreach block,$(DRAWN),build/layout/bor_$(block).gds)
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 

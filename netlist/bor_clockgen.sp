@@ -28,7 +28,10 @@ XIN3 CK CKB VDD VSS bor_clockgen_inv
 * Latch resolve delay td
 * An RC from CK sets td near 100 ns. rhigh and MIM move by +-25% and +-10% over corners, far less
 * than any current-starved delay would. The NMOS clears the ramp as soon as CLK falls.
-XRD CK DRAMP VSS rhigh w=0.5u l=170u
+* XRD is drawn as 12 legs of 13.55 um and carries the PCell's own l and b, which the model
+* counts as 170.05 um with the bends. LVS measures a bent resistor along its centre line, so a
+* straight l=170u would not match the drawn one.
+XRD CK DRAMP VSS rhigh w=0.5u l=13.55u b=11
 XCD DRAMP VSS cap_cmim w=14u l=14u
 XMCLR DRAMP CKB VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * Long channel limits the crowbar current while the ramp crosses the threshold.
@@ -72,13 +75,4 @@ XB2C PH2 PH2B VDD VSS bor_clockgen_inv wn=1u wp=2u
 * isolated before any bottom plate moves.
 XE1 P1 ADONE PH1EB VDD VSS bor_clockgen_nand
 XE2 PH1EB PH1E VDD VSS bor_clockgen_inv wn=1u wp=2u
-
-* Estimated wire loads
-XWP1 PH1 VSS cparasitic c=15f
-XWP1B PH1B VSS cparasitic c=10f
-XWP2 PH2 VSS cparasitic c=15f
-XWP2B PH2B VSS cparasitic c=10f
-XWE PH1E VSS cparasitic c=5f
-XWEB PH1EB VSS cparasitic c=5f
-XWS STROBE VSS cparasitic c=5f
 .ends bor_clockgen
