@@ -20,7 +20,7 @@ xdecload dec 0 cparasitic c=50f
 * Watchdog timers start clear
 * At the operating point CLK is a DC level, so one timer would sit charged and CLK_OK would start
 * low, clearing the released start.
-.ic v(xdut.xcore.xwatch.timer_high)=0 v(xdut.xcore.xwatch.timer_low)=0
+.ic v(xdut.xcore.xwatch_timer_high)=0 v(xdut.xcore.xwatch_timer_low)=0
 
 .control
 set wr_singlescale

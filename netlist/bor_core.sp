@@ -9,9 +9,4 @@ XPRE VDD VSS NBIAS XP XN OUTP OUTN PH1E PH1EB bor_preamp
 * Latch inputs swapped
 * A good rail drives XP below XN, so OUTN is the higher output and DEC is 1.
 XLATCH VDD VSS OUTN OUTP STROBE DEC bor_latch
-
-* Estimated wire loads between blocks
-XWNB NBIAS VSS cparasitic c=5f
-XWOK BIAS_OK VSS cparasitic c=3f
-XWDEC DEC VSS cparasitic c=5f
 .ends bor_core
