@@ -1,8 +1,6 @@
-Baftrip rail-referred noise estimate from .noise
-.include ../netlist/bor_bias.sp
-.include ../netlist/bor_divider.sp
-.include ../netlist/bor_preamp.sp
-.include ../netlist/bor_latch.sp
+Baftrip rail-referred noise estimate from .noise, on the core's extraction
+.include core_probe.inputs
+
 .param rail=1.08 drop=0.3
 .csparam rail={rail}
 .csparam drop={drop}
@@ -13,20 +11,10 @@ rsupply supply vdd 1
 vrefsource refsource 0 {vref}
 rref refsource vref 10k
 
-* Phases as in PH1: offset storage
-vph1 ph1 0 {rail}
-vph1b ph1b 0 0
-vph2 ph2 0 0
-vph2b ph2b 0 {rail}
-vph1e ph1e 0 {rail}
-vph1eb ph1eb 0 0
-
-xbias vdd 0 nbias bias_ok bor_bias
-xdivider vdd 0 vref ph1 ph1b ph2 ph2b xp xn bor_divider
-xpreamp vdd 0 nbias xp xn outp outn ph1e ph1eb bor_preamp
-xlatch vdd 0 outn outp strobeoff dec bor_latch
-vstrobeoff strobeoff 0 0
-xokload bias_ok 0 cparasitic c=5f
+* CLK held high, so the core rests in PH1 (offset storage), and low for PH2 (compare), where
+* STROBE stays low and the latch precharged
+vclk clk 0 dc {rail}
+xcore vdd 0 vref clk dec bias_ok ph1 clk_ok xp xn outp outn bor_core_probe
 xdecload dec 0 cparasitic c=50f
 
 * Gate bias for the PH2 operating point
@@ -61,12 +49,7 @@ noise v(xp,xn) vsupply dec 20 1k 100g
 set sampled = $&onoise_total
 
 * Compare phase
-alter vph1 dc=0
-alter vph1b dc=$&rail
-alter vph2 dc=$&rail
-alter vph2b dc=0
-alter vph1e dc=0
-alter vph1eb dc=$&rail
+alter vclk dc=0
 op
 let common = 0.5*(v(outp) + v(outn))
 set common = $&common

@@ -93,7 +93,7 @@ time from the strobe until the mean of OP and ON has fallen by the same 0.3 V is
 integration time T (0.82 to 0.86 ns). A window of T passes white noise as a bandwidth of 1/(2T),
 so the input-referred noise is integrated from 1 kHz to 1/(2T).
 
-The noise row (`bench/noise.sp`, `noise.sigma_mv`) adds the same three terms as the model: the
+The noise row (`bench/noise_core.sp`, `noise.sigma_mv`) adds the same three terms as the model: the
 sample held on the plates when PH1E opens, the preamplifier noise at the latch inputs in the
 compare phase over A, and the latch term over A, all over G. Before, the row took the held
 sample twice and had no compare phase and no latch term. Its PH2 operating point is described
