@@ -2,13 +2,14 @@
 
 import dataclasses
 import math
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 from scipy import stats
 
-from baftrip import model
+from baftrip import model, model_bench
 from baftrip.netlist_caps import NetlistError, input_wiring, read_divider, read_file
 
 CASES = Path(__file__).parent / "cases" / "model"
@@ -375,3 +376,42 @@ def test_parts_per_million_outside_the_window():
     assert model.ppm_outside(1.070, 5e-3) == pytest.approx(22_750.1, rel=1e-4)
     with pytest.raises(model.ParameterError):
         model.ppm_outside(1.080, 0.0)
+
+
+# The same divider inside the core's flat extraction, where XP, XN and most clock lines are
+# inner nets and the watchdog's timers are MIMs of another size
+
+CORE_UNITS = {(3e-6, 3e-6): 14e-15, (28.6e-6, 28.6e-6): 1.23e-12}
+
+
+def flat_core_text():
+    text = read_file(CASES / "divider_full.sp")
+    text = text.replace(".subckt bor_divider VDD VSS VREF PH1 PH1B PH2 PH2B XP XN",
+                        ".subckt bor_core VDD VSS VREF CLK DEC BIAS_OK PH1 CLK_OK")
+    for net in ("bap", "bbp", "ban", "bbn"):
+        text = re.sub(rf"\b{net}\b", f"xdiv_{net}", text)
+    text = re.sub(r"\bXP\b", "xp", re.sub(r"\bXN\b", "xn", text))
+    return text.replace(".ends bor_divider", "X900 xwatch_timer_high VSS cap_cmim l=28.6u w=28.6u\n.ends bor_core")
+
+
+def core_trip(parameters, text):
+    divider = read_divider(text, CORE_UNITS, name="bor_core")
+    die = quiet(parameters, ca=divider.ca, cb=divider.cb, ct=divider.ct, ca_unit_part=divider.ca_unit_part,
+                cb_unit_part=divider.cb_unit_part)
+    return nominal_trip(die), divider
+
+
+def test_the_flat_core_gives_the_divider_s_own_banks(parameters):
+    _, alone = divider_trip(parameters, read_file(CASES / "divider_full.sp"))
+    _, inside = core_trip(parameters, flat_core_text())
+    assert (inside.ca, inside.cb, inside.ct) == pytest.approx((alone.ca, alone.cb, alone.ct), rel=1e-12)
+    assert (inside.ca_units, inside.cb_units) == (50, 108)
+    assert model_bench.drawn_core(flat_core_text())
+    assert not model_bench.drawn_core(read_file(CASES / "divider_full.sp"))
+
+
+def test_one_femtofarad_from_xp_to_bap_in_the_flat_core_costs_about_one_and_a_half_millivolts(parameters):
+    text = flat_core_text()
+    base_trip, _ = core_trip(parameters, text)
+    trip, _ = core_trip(parameters, text.replace(".ends bor_core", "Cextra xp xdiv_bap 1f\n.ends bor_core"))
+    assert trip - base_trip == pytest.approx(-1.52e-3, abs=0.03e-3)
