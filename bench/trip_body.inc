@@ -3,6 +3,7 @@
 * Rail held at one level a clock
 * The operating point is found in PH1 with the bias running, so the first offset storage is
 * already settled and the first decision counts.
+.csparam bisection_decisions={bisection_decisions}
 vsupply supply 0 dc 1.08
 .include stimulus.inc
 
@@ -15,14 +16,16 @@ set wr_vecnames
 save vdd dec bias_ok ph1 xcore.ph1e xcore.strobe
 
 * Bisection over 1.048 to 1.112 V
-* Six decisions leave a bracket of 1 mV, as fine as the 1 mV/us ramp.
-let decisions = 6
+* The deck sets the number of decisions in .param bisection_decisions. Six leave a bracket of
+* 1 mV, as fine as the 1 mV/us ramp, and nine a bracket of 0.125 mV.
+let decisions = bisection_decisions
 echo "event bisection_decisions $&decisions"
 let low = 1.048
 let high = 1.112
 let level = 1.08
 stop when time > 1.2e-6
-tran 5n 6.5u
+let tstop = (decisions + 0.5)*1e-6
+tran 5n $&tstop
 .include bisection.inc
 
 let vdd = v(vdd)
