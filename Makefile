@@ -11,7 +11,7 @@ DRAWN = divider preamp latch bias
 GDS = $(foreach block,$(DRAWN),build/layout/bor_$(block).gds)
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: step-compare all layout pictures datasheet sim sim-function rtl flow test pytest signoff clean trip-compare step-phase crossings cosim
+.PHONY: step-compare all layout pictures datasheet sim sim-function rtl flow test pytest signoff clean trip-compare step-phase crossings cosim divider-coupling divider-fill-probe
 
 all: build/bor_deglitch.sp build/bor_deglitch_released.ic cosim layout
 
@@ -128,6 +128,27 @@ crossings: all
 	  $(SIGNOFF) sim $(SWEEPS) startup stability divider latch clockwatch trip step --corner $$corner --samples 0 \
 	    --out build/sweeps/crossings/$$corner || status=1; \
 	done; exit $$status
+
+# Divider's zero at typical with each group of extracted couplings scaled by -20% and +20%,
+# recorded in the divider layout note
+DIVIDER_COUPLING = build/divider-coupling
+
+divider-coupling: all
+	$(SIGNOFF) extract signoff/divider.toml bor_divider
+	$(SIGNOFF) sim signoff/divider.toml divider --corner tt --out $(DIVIDER_COUPLING)/signoff
+	$(PYTHON) -m baftrip.divider_coupling build/extracted/bor_divider.spice \
+	  $(DIVIDER_COUPLING)/signoff/spec/divider/tt/header.spice $(DIVIDER_COUPLING)
+
+# Two TopMetal1 strips and the divider extracted by Magic with and without the no-fill markers,
+# each divider through the same scaled-coupling run, recorded in the no-fill marker note
+FILL_PROBE = build/fill-probe
+
+divider-fill-probe: divider-coupling
+	$(PYTHON_EXE) scripts/fill_marker_probe.py
+	for view in marked open; do \
+	  $(PYTHON) -m baftrip.divider_coupling $(FILL_PROBE)/bor_divider_$$view.spice \
+	    $(DIVIDER_COUPLING)/signoff/spec/divider/tt/header.spice $(FILL_PROBE)/$$view || exit 1; \
+	done
 
 clean:
 	rm -rf build
