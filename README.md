@@ -214,6 +214,8 @@ every failure stands in `signoff/pending`, which `make test` prints at the end.
 | `make step-phase` | Outside CI: the rail step started anywhere in one clock at ss_cold, for the worst phase |
 | `make crossings` | Outside CI: each block's shortest bench at the eight corner crossings, recorded in `doc/crossings.md` |
 | `make step-compare` | Outside CI: the step on the first four samples at ss_cold with the event-driven counter released and with the kit-cell counter from reset, compared sample by sample |
+| `make divider-coupling` | Outside CI: the extracted divider's zero at typical with each group of its coupling capacitors scaled by -20% and +20%, recorded in the divider layout note |
+| `make divider-fill-probe` | Outside CI: Magic's extraction of TopMetal1 strips and of the divider with and without the no-fill markers, recorded in the no-fill marker note |
 | `make cosim` | Compiles the deglitch counter for ngspice's d_cosim, as the step, fall and clock-loss benches simulate it (part of `make`) |
 
 `.ci/run` installs GNU time if it is missing and the Python packages of `requirements.txt`, stops

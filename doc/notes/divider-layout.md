@@ -1,6 +1,6 @@
 # Divider layout
 
-The divider is drawn by layout/bor_layout.py as one array of 3 x 3 um cap_cmim units with its ten
+The divider is drawn by layout/bor_divider.py as one array of 3 x 3 um cap_cmim units with its ten
 bottom-plate switches underneath. The array has 10 active rows of 16 units inside a ring of
 dummy units, so it holds 158 active units, two spare dummies and the 56 units of the ring.
 
@@ -24,39 +24,80 @@ Row 4 ends one unit early and row 5 starts one unit late. Those two positions ho
 
 ## Top plates
 
-Each row has one TopMetal1 strip over its units, the same width as the PCell's own top metal.
-The XP strips run out to the left into a vertical bus, and the XN strips run out to the right. The
-strips also pass over the ring dummies at both ends of the row. Those dummies have their bottom
-plate tied to the strip through a TopVia1 outside the MIM, so they are shorted, and LVS drops
-them. The ring rows at the top and bottom are dummies on VSS in the same way.
+Each active row has one TopMetal1 strip over its active units, the same width as the PCell's own
+top metal. The strip of an XP row goes up through a TopVia2 over its leftmost unit, and a TopMetal2
+stub carries it over the left ring column to the XP bus, which runs up that column on TopMetal2.
+The XN rows mirror this on the right.
+
+The ring dummies sit at the array pitch with both plates on VSS. Each end of an active row has
+a TopMetal1 pad of its own over the ring dummy (and over the spare beside it in rows 4 and 5),
+tied to the dummy's bottom plate through a TopVia1 outside the MIM. The ring rows at the top and
+bottom have one strip across the whole width, tied the same way.
 
 ## Bottom plates and switches
 
-Under every column run four Metal4 lines, one for each of BAP, BBP, BAN and BBN, from the lower
-ring row to the upper one. A unit connects to its own line with two Via4 under its plate. The
-lines are shielded by the Metal5 plates except in the 0.3 um gaps between rows, and every line
-crosses all of them. Each gap has an XP strip on one side and an XN strip on the other, so
-both top plates see each bottom-plate net alike. Below the array the lines land on Metal3
-tracks, and the supplies and VREF run on Metal4 tracks beneath those. The clock lines are on
-Metal3 below the switches, more than 20 um from the lowest top-plate strip.
+Under every column run four Metal3 lines, one for each of BAP, BBP, BAN and BBN, from the lower
+ring row to the upper one. A unit reaches its own line through a Metal4 landing and two via
+stacks under its plate. A Metal4 grid on VSS fills the row and column gaps between the Metal5
+plates and covers the ring, so the top plates see no bottom-plate line. Below the array the lines step down to
+Metal4 to cross the Metal3 bottom-plate tracks, and the supplies and VREF run on Metal4 tracks
+beneath those. The clock lines are on Metal3 below the switches, more than 20 um from the lowest
+top-plate strip.
 
 The switches for XP are in the left half and those for XN are their mirror images in the right
 half. The PMOS switches share an NWell with a tap on VDD, and each half has a substrate tap on
-VSS.
+VSS. The array is covered by no-fill markers (datatype 23) on Metal3 to TopMetal2.
 
 ## Extracted couplings
 
-From `signoff extract`, capacitance only, in fF. XN has the same figures with P and N swapped.
-There is no coupling from either top plate to VREF, VDD or any clock line.
+These are the capacitors of `signoff extract signoff/divider.toml bor_divider` at commit 32ed263
+(capacitance only, the extracted block), in fF. XN has the same figures with P and N swapped,
+except 2.25 fF to VSS.
 
 | From XP to | BAP | BBP | BAN | BBN | XN | VSS | VREF, VDD, PH1, PH1B, PH2, PH2B |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| fF | 10.38 | 19.79 | 3.57 | 4.99 | 73.0 | 17.9 | 0 |
+| fF | 3.04 | 6.56 | 0 | 0 | 0 | 2.34 | 0 |
 
-The 73 fF between XP and XN comes from the adjacent TopMetal1 strips. It moves no zero
-crossing, but it lowers the differential rail gain in PH2 from 0.57 to 0.50 V/V with 40 fF of
-preamplifier load. A row pitch of 5.5 um instead of 4.5 um brought it to 44 fF and the gain to
-0.52 V/V, and moved the zero by -0.8 mV, so we kept the compact array.
+The couplings to the own banks stand close to the bank ratio (6.56 / 3.04 = 2.155 against 2.16),
+which is why the extracted zero lands on the schematic's. The older array, whose bottom-plate
+lines were on Metal4 under the row gaps, extracted 10.4 fF to BAP, 19.8 fF to BBP, 3.6 fF to
+BAN, 5.0 fF to BBN and 73 fF to XN. On that array a row pitch of 5.5 um instead of 4.5 um
+brought XP to XN down to 44 fF.
+
+The nil coupling from XP to XN, and most of the drop in the other figures, is not the grid's doing.
+Magic reads the no-fill markers as obstruction layers, which fill the gaps between the strips,
+and it then extracts no sidewall or fringe coupling at the strips' edges. Extracted without the
+markers, the same array gives 43.5 fF from XP to XN and lowers the rail gain in PH2 from 0.570
+to 0.523 V/V, while the zero moves by only +0.1 mV. The no-fill marker note has the probe and its
+figures.
+
+## Couplings scaled by group
+
+`make divider-coupling` at commit 32ed263 takes the extracted netlist above, sorts its coupling
+capacitors into groups by the nets they join, and runs the zero-crossing testbench at tt once
+with every capacitor of one group scaled by -20% and once by +20%, both top plates' capacitors
+together. It prints the table below and writes it to `build/divider-coupling/divider_coupling.md`.
+The unscaled extraction gives a zero of 1.07996 V. ngspice prints the zero to 10 uV.
+
+| Group | Joins | Total (fF) | Zero at -20% (V) | Zero at +20% (V) | Shift at -20% (mV) | Shift at +20% (mV) |
+| --- | --- | --- | --- | --- | --- | --- |
+| own_ca | XP-BAP, XN-BAN | 6.09 | 1.08182 | 1.07809 | +1.86 | -1.87 |
+| own_cb | XP-BBP, XN-BBN | 13.12 | 1.07809 | 1.08182 | -1.87 | +1.86 |
+| other_ca | XP-BAN, XN-BAP | 0 | empty | empty | empty | empty |
+| other_cb | XP-BBN, XN-BBP | 0 | empty | empty | empty | empty |
+| vss | top plate to VSS | 4.60 | 1.07996 | 1.07996 | +0.00 | +0.00 |
+| vdd_vref | top plate to VDD or VREF | 0 | empty | empty | empty | empty |
+| clocks | top plate to PH1, PH1B, PH2, PH2B | 0 | empty | empty | empty | empty |
+| xp_xn | XP-XN | 0 | empty | empty | empty | empty |
+| top_other | top plate to any other net | 0 | empty | empty | empty | empty |
+| no_top | no top plate | 256.10 | 1.07996 | 1.07996 | +0.00 | +0.00 |
+
+Only the couplings to the own banks move the zero, by about 3 mV per fF on each top plate's Ca
+and 1.4 mV per fF on its Cb, in opposite directions, so an error common to both cancels. An
+error of 20% in one of them alone uses almost all of the 2 mV that the divider_zero row allows.
+The couplings to VSS and between the bottom plates only load the top plates and the switches.
+Without the no-fill markers the own banks' couplings are 2.6 times larger, and the same scaling
+moves the zero by up to 4.9 mV (no-fill marker note).
 
 ## Zero-crossing testbench
 
@@ -67,11 +108,14 @@ with 2 kohm of on resistance hold both top plates at VDD - 0.3 V until 5 ns befo
 are the rail at each side's own zero divided by the settled VREF, which is Cb/Ca as the top plate
 sees it, wiring included. On the schematic they read 2.1597 to 2.1602.
 
+The table comes from `signoff sim signoff/divider.toml divider --corner CORNER` at commit 32ed263,
+which runs the extracted block and the schematic.
+
 | Corner | Schematic (V) | Extracted (V) | Extracted ratio_p, ratio_n |
 | --- | --- | --- | --- |
-| tt | 1.07998 | 1.08009 | 2.1600, 2.1604 |
-| ss_cold | 1.08000 | 1.08010 | 2.1600, 2.1604 |
-| ff_hot | 1.07903 | 1.07916 | 2.1599, 2.1604 |
+| tt | 1.07998 | 1.07996 | 2.1598, 2.1601 |
+| ss_cold | 1.08000 | 1.07998 | 2.1598, 2.1601 |
+| ff_hot | 1.07903 | 1.07901 | 2.1597, 2.1601 |
 
 The ff_hot zero sits 1 mV low on the schematic too, because the switches leak about 43 nA out
 of VREF at 85 C and the 10 kohm source resistance drops it to 0.49957 V (vref_v).
