@@ -5,8 +5,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from common import (IDENTITY, METALS, MIRROR, TEXT, keep_fill_off, label, place, rect,  # noqa: E402
-                    via_stack, write)
+from common import IDENTITY, METALS, MIRROR, TEXT, label, place, rect, via_stack, write  # noqa: E402
 
 # Divider array plan
 # Rows 0 to 9 are active, P and N in turn, and row -1, row 10 and columns -1 and 16 form the
@@ -152,8 +151,6 @@ def draw_divider_array(cell):
         rect(cell, "Metal4", x - COLUMN_SHIELD / 2, array_low, x + COLUMN_SHIELD / 2, array_high)
     centre = DIVIDER_CENTRE_X
     rect(cell, "Metal4", centre - 0.2, DIVIDER_TRACK_Y["VSS"], centre + 0.2, array_low)
-    keep_fill_off(cell, ["Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"],
-                  RING_LEFT - 0.6, array_low, ring_right + 0.6, array_high)
 
     # Ring dummies on the grid
     for row in range(-1, DIVIDER_ROWS + 1):

@@ -9,7 +9,6 @@ LAYERS = {
     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
     "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
 }
-NOFILL = 23
 PIN, TEXT = 2, 25
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 CUT_BELOW = {"Metal2": "Via1", "Metal3": "Via2", "Metal4": "Via3", "Metal5": "Via4"}
@@ -43,12 +42,6 @@ def via_stack(cell, x, y, bottom, top, pads, trans=IDENTITY):
         centred(cell, metal, x, y, *pads[metal], trans)
         if index > first:
             centred(cell, CUT_BELOW[metal], x, y, CUT, CUT, trans)
-
-
-def keep_fill_off(cell, layers, x1, y1, x2, y2, trans=IDENTITY):
-    for name in layers:
-        box = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)).transformed(trans)
-        cell.shapes(cell.layout().layer(LAYERS[name][0], NOFILL)).insert(box)
 
 
 def label(cell, name, text, x, y, size, text_datatype=PIN, trans=IDENTITY):
