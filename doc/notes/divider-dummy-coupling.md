@@ -1,5 +1,9 @@
 # Extracted divider zero moved by the dummies and the row order
 
+Superseded in part: the ring dummies now sit at the array pitch with both plates on VSS, and the
+bottom-plate lines run on Metal3 under a VSS grid (divider layout note). The row order below
+still holds.
+
 The first drawn divider passed DRC and LVS, but its extracted zero crossing moved from the
 schematic's by up to 3.3 mV, depending on how the rows and the bottom-plate lines were arranged.
 LVS cannot see this, because every unit is still on the right nets.

@@ -46,58 +46,57 @@ top-plate strip.
 
 The switches for XP are in the left half and those for XN are their mirror images in the right
 half. The PMOS switches share an NWell with a tap on VDD, and each half has a substrate tap on
-VSS. The array is covered by no-fill markers (datatype 23) on Metal3 to TopMetal2.
+VSS.
 
 ## Extracted couplings
 
-These are the capacitors of `signoff extract signoff/divider.toml bor_divider` at commit 32ed263
+These are the capacitors of `signoff extract signoff/divider.toml bor_divider` at commit 08986d9
 (capacitance only, the extracted block), in fF. XN has the same figures with P and N swapped,
-except 2.25 fF to VSS.
+within 0.5 fF.
 
 | From XP to | BAP | BBP | BAN | BBN | XN | VSS | VREF, VDD, PH1, PH1B, PH2, PH2B |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| fF | 3.04 | 6.56 | 0 | 0 | 0 | 2.34 | 0 |
+| fF | 8.00 | 17.31 | 1.77 | 3.81 | 43.49 | 18.88 | 0 |
 
-The couplings to the own banks stand close to the bank ratio (6.56 / 3.04 = 2.155 against 2.16),
-which is why the extracted zero lands on the schematic's. The older array, whose bottom-plate
-lines were on Metal4 under the row gaps, extracted 10.4 fF to BAP, 19.8 fF to BBP, 3.6 fF to
-BAN, 5.0 fF to BBN and 73 fF to XN. On that array a row pitch of 5.5 um instead of 4.5 um
-brought XP to XN down to 44 fF.
+What is left reaches each top plate from the edges of its strips, and it stands close to the
+bank ratio on both sides (17.31 / 8.00 = 2.164 and 3.81 / 1.77 = 2.15, against 2.16), which is
+why the extracted zero lands within 0.1 mV of the schematic's. The older array, whose
+bottom-plate lines were on Metal4 under the row gaps, extracted 10.4 fF to BAP, 19.8 fF to BBP,
+3.6 fF to BAN, 5.0 fF to BBN and 73 fF to XN. The 43.5 fF between XP and XN comes from the
+adjacent TopMetal1 strips. It moves no zero crossing, but it lowers the rail gain in PH2.
 
-The nil coupling from XP to XN, and most of the drop in the other figures, is not the grid's doing.
-Magic reads the no-fill markers as obstruction layers, which fill the gaps between the strips,
-and it then extracts no sidewall or fringe coupling at the strips' edges. Extracted without the
-markers, the same array gives 43.5 fF from XP to XN and lowers the rail gain in PH2 from 0.570
-to 0.523 V/V, while the zero moves by only +0.1 mV. The no-fill marker note has the probe and its
-figures.
+The first extraction of this array read 3.04 and 6.56 fF to the own banks and nothing to XN,
+because the layout then drew no-fill markers over the array, which Magic reads as obstructions
+(no-fill marker note). The layout draws no marker now.
 
 ## Couplings scaled by group
 
-`make divider-coupling` at commit 32ed263 takes the extracted netlist above, sorts its coupling
+`make divider-coupling` at commit 08986d9 takes the extracted netlist above, sorts its coupling
 capacitors into groups by the nets they join, and runs the zero-crossing testbench at tt once
 with every capacitor of one group scaled by -20% and once by +20%, both top plates' capacitors
 together. It prints the table below and writes it to `build/divider-coupling/divider_coupling.md`.
-The unscaled extraction gives a zero of 1.07996 V. ngspice prints the zero to 10 uV.
+The unscaled extraction gives a zero of 1.08007 V. ngspice prints the zero to 10 uV.
 
 | Group | Joins | Total (fF) | Zero at -20% (V) | Zero at +20% (V) | Shift at -20% (mV) | Shift at +20% (mV) |
 | --- | --- | --- | --- | --- | --- | --- |
-| own_ca | XP-BAP, XN-BAN | 6.09 | 1.08182 | 1.07809 | +1.86 | -1.87 |
-| own_cb | XP-BBP, XN-BBN | 13.12 | 1.07809 | 1.08182 | -1.87 | +1.86 |
-| other_ca | XP-BAN, XN-BAP | 0 | empty | empty | empty | empty |
-| other_cb | XP-BBN, XN-BBP | 0 | empty | empty | empty | empty |
-| vss | top plate to VSS | 4.60 | 1.07996 | 1.07996 | +0.00 | +0.00 |
+| own_ca | XP-BAP, XN-BAN | 16.00 | 1.08495 | 1.07523 | +4.88 | -4.84 |
+| own_cb | XP-BBP, XN-BBN | 34.61 | 1.07520 | 1.08493 | -4.87 | +4.86 |
+| other_ca | XP-BAN, XN-BAP | 3.55 | 1.07899 | 1.08114 | -1.08 | +1.07 |
+| other_cb | XP-BBN, XN-BBP | 7.59 | 1.08113 | 1.07900 | +1.06 | -1.07 |
+| vss | top plate to VSS | 37.34 | 1.08007 | 1.08007 | +0.00 | +0.00 |
 | vdd_vref | top plate to VDD or VREF | 0 | empty | empty | empty | empty |
 | clocks | top plate to PH1, PH1B, PH2, PH2B | 0 | empty | empty | empty | empty |
-| xp_xn | XP-XN | 0 | empty | empty | empty | empty |
+| xp_xn | XP-XN | 43.49 | 1.08007 | 1.08007 | +0.00 | +0.00 |
 | top_other | top plate to any other net | 0 | empty | empty | empty | empty |
-| no_top | no top plate | 256.10 | 1.07996 | 1.07996 | +0.00 | +0.00 |
+| no_top | no top plate | 1038.17 | 1.08007 | 1.08007 | +0.00 | +0.00 |
 
-Only the couplings to the own banks move the zero, by about 3 mV per fF on each top plate's Ca
-and 1.4 mV per fF on its Cb, in opposite directions, so an error common to both cancels. An
-error of 20% in one of them alone uses almost all of the 2 mV that the divider_zero row allows.
-The couplings to VSS and between the bottom plates only load the top plates and the switches.
-Without the no-fill markers the own banks' couplings are 2.6 times larger, and the same scaling
-moves the zero by up to 4.9 mV (no-fill marker note).
+Only the couplings to the bottom plates move the zero, by about 3 mV per fF on each top plate's
+Ca and 1.4 mV per fF on its Cb, in opposite directions. Each unit's edge coupling to its
+own plate is the same for a Ca and a Cb unit, so an error of the extraction scales both groups
+together and cancels. Scaled alone by 20%, one group moves the zero by 4.9 mV, more than the
+2 mV that the divider_zero row allows, so the row relies on the two groups keeping their ratio,
+which the unit array gives by construction. The couplings to VSS, between the top plates and
+between the bottom plates only load the plates and the switches.
 
 ## Zero-crossing testbench
 
@@ -108,14 +107,14 @@ with 2 kohm of on resistance hold both top plates at VDD - 0.3 V until 5 ns befo
 are the rail at each side's own zero divided by the settled VREF, which is Cb/Ca as the top plate
 sees it, wiring included. On the schematic they read 2.1597 to 2.1602.
 
-The table comes from `signoff sim signoff/divider.toml divider --corner CORNER` at commit 32ed263,
+The table comes from `signoff sim signoff/divider.toml divider --corner CORNER` at commit 08986d9,
 which runs the extracted block and the schematic.
 
 | Corner | Schematic (V) | Extracted (V) | Extracted ratio_p, ratio_n |
 | --- | --- | --- | --- |
-| tt | 1.07998 | 1.07996 | 2.1598, 2.1601 |
-| ss_cold | 1.08000 | 1.07998 | 2.1598, 2.1601 |
-| ff_hot | 1.07903 | 1.07901 | 2.1597, 2.1601 |
+| tt | 1.07998 | 1.08007 | 2.1600, 2.1604 |
+| ss_cold | 1.08000 | 1.08008 | 2.1600, 2.1604 |
+| ff_hot | 1.07903 | 1.07913 | 2.1599, 2.1604 |
 
 The ff_hot zero sits 1 mV low on the schematic too, because the switches leak about 43 nA out
 of VREF at 85 C and the 10 kohm source resistance drops it to 0.49957 V (vref_v).

@@ -1,5 +1,9 @@
 # No-fill markers hide the divider's edge couplings from Magic
 
+Superseded in part: the divider now draws no no-fill markers, so its extraction carries the
+couplings of the view without markers below. Fill is not yet kept off the top plates, which
+signoff/pending lists.
+
 The divider's extraction shows no coupling between XP and XN, although the two top plates run as
 TopMetal1 strips 1.98 um apart along every row. The older array extracted 73 fF there. The
 cause is the no-fill markers (datatype 23) that the divider's layout draws over the array on
