@@ -58,7 +58,7 @@ pictures: layout
 	test -f $(COUNTER_GDS) || bash flow/run_flow.sh
 	$(PYTHON_EXE) scripts/layout_png.py $(COUNTER_GDS) bor_deglitch doc/layout-counter.png
 
-# Trip point of the core at typical (divider, preamplifier and latch extracted), decision by decision (under a minute on one core)
+# Trip point of the extracted core at typical, decision by decision (under a minute on one core)
 sim: all
 	bash scripts/sim_trip.sh
 

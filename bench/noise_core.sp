@@ -68,6 +68,8 @@ set preamp_gain = $&preamp_gain
 alter @vsupply[acmag]=0
 
 * Latch integration time, from STROBE to the outputs' fall by drop
+* The core goes back to PH1 for this transient, whose operating point in PH2 failed at ss_cold.
+alter vclk dc=$&rail
 alter vcommon dc=$common
 tran 0.1n 150n
 let half = 0.5*rail

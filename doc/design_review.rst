@@ -212,17 +212,22 @@ the documents as landed in commit 830830f, and rows 29 to 33 from a review of th
        10.4 fF to BAP and 3.6 fF to BAN, 19.8 fF to BBP and 5.0 fF to BBN). Removing the
        cross-side terms moved the zero 3.8 mV, and 10% more of the own-side coupling 3.1 mV.
      - high
-     - Open, for the divider's next layout: shield the bottom-plate lines at the row gaps under
-       VSS and keep the dummies on a quiet net, so that the couplings are small by
-       construction, and record a run that scales each coupling group by 20%.
-     - Not yet covered.
+     - The bottom-plate lines run on Metal3 under a Metal4 VSS grid that fills every row and
+       column gap of the plates, and the ring dummies sit at the array pitch with both plates on
+       VSS. What is left is each strip's edge coupling to the bottom plates, in the bank ratio on
+       both sides (XP to BAP 8.00, BBP 17.31, BAN 1.77, BBN 3.81 fF), and the extracted zero
+       lies within 0.1 mV of the schematic's. ``make divider-coupling`` scales each group by
+       20%. One own-bank group alone moves the zero by 4.9 mV, and both together cancel, as the
+       unit array keeps them (divider layout note, commit 08986d9).
+     - ``divider_zero`` and the recorded ``make divider-coupling`` run.
    * - 22
      - ``divider_zero`` passes 1.078 to 1.082 V, but the schematic already crosses at 1.0790 V at
        ff_hot, so a layout shift of +2.9 mV passes a row meant to hold it to 2 mV.
      - medium
-     - Open, with row 21: judge the extracted zero minus the schematic zero at each corner
-       against plus or minus 2 mV.
-     - Not yet covered.
+     - ``divider_zero`` runs the extracted divider and its schematic one after the other in the
+       same configuration (``baftrip/layout_shift.py``) and judges the difference against plus
+       or minus 2 mV. It reads +0.09, +0.08 and +0.10 mV at tt, ss_cold and ff_hot.
+     - ``divider_zero`` in ``signoff/divider.toml``.
    * - 23
      - ``ramp_release`` is worded "on transistors", but the 100 us ramps ran the counter as RTL
        through d_cosim, and the 10 us transistor ramps release only after the ramp ends, so no

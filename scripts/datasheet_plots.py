@@ -81,7 +81,7 @@ def trip_histogram(run, run_name, out):
     axes.set_xlim(1.068, 1.092)
     axes.set_xlabel("falling trip point (V), 1 mV bisection bracket")
     axes.set_ylabel("samples")
-    axes.set_title("Trip point over mismatch, divider, preamplifier and latch extracted", fontsize=10)
+    axes.set_title("Trip point over mismatch, core extracted", fontsize=10)
     axes.legend(fontsize=7, loc="upper left")
     figure.tight_layout()
     save(figure, out / "datasheet-trip.png", run_name)
