@@ -19,8 +19,12 @@ all: build/bor_deglitch.sp build/bor_deglitch_released.ic cosim layout
 # Blocks drawn from the kit's PCells, one script a block
 layout: $(GDS)
 
+# The kit's PCell library writes and removes fixed file names in the temporary directory while it
+# loads, so each drawing run gets its own, or two builds at once (as the faults check runs them)
+# remove each other's files.
 build/layout/%.gds: layout/%.py layout/common.py
-	klayout -zz -r $<
+	mkdir -p build/tmp/$*
+	TMPDIR=$(CURDIR)/build/tmp/$* klayout -zz -r $<
 
 build/layout/bor_core.gds: $(filter-out layout/bor_core.py,$(wildcard layout/bor_*.py))
 
