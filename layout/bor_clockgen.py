@@ -5,14 +5,15 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from common import IDENTITY, MIRROR, centred, label, place, rect, via_stack, write  # noqa: E402
+from common import IDENTITY, LAYERS, MIRROR, centred, label, place, rect, via_stack, write  # noqa: E402
 
 # Clock generator floorplan
 # One row of gates, PMOS below and NMOS above a routing channel of five Metal2 tracks, between
 # the VDD rail on the south side and the VSS rail on the north side. Every gate is one column
-# or two, with its input tapped at x + 0.15 and its output at the right-hand strip. The timing
-# capacitors and the td resistor stand in one row north of the VSS rail, and every MIM plate
-# comes down to Metal3 in one band just south of that row.
+# or two, with its input tapped at x + 0.15 and its output at the right-hand strip. The td
+# resistor and its capacitor stand north of the VSS rail, beside the four delay units in two
+# rows of two. The MIM plates of the lower row come down to Metal3 in one band just south of
+# it, and those of the upper row in the space between the rows.
 
 CLOCK_PADS = {"Metal1": (0.21, 0.29), "Metal2": (0.29, 0.22), "Metal3": (0.22, 0.29),
               "Metal4": (0.39, 0.39), "Metal5": (0.39, 0.39)}
@@ -31,7 +32,9 @@ PTAP = (5.3, 5.7)
 ISLAND_Y = 6.88
 MIM_Y = 8.0
 RESISTOR = (2.0, 7.4)
-HOLD_CAP_X = 11.3
+HOLD_CAP_X = 10.5
+DELAY_UNIT = 8.0
+DELAY_GAP = 1.2
 SOUTH = -3.5
 WEST = -0.9
 
@@ -221,27 +224,51 @@ def draw_clockgen(layout):
           db.DTrans(resistor_x, resistor_y))
     place(cell, "cmim", {"w": "14u", "l": "14u"}, db.DTrans(HOLD_CAP_X, MIM_Y))
 
-    # Delay capacitors, mirror images about the axis
-    delay_caps = {"P1D1": axis - 6.3, "P1D2": axis - 2.1, "P2D2": axis + 2.1, "P2D1": axis + 6.3}
-    for centre in delay_caps.values():
-        place(cell, "cmim", {"w": "3u", "l": "3u"}, db.DTrans(centre - 1.5, MIM_Y))
+    # Delay capacitors, PH1 half west of the axis and PH2 half east of it
+    # The upper unit's island sits between the rows, with its TopMetal1 strip kept 1.64 um
+    # clear of the lower unit's top plate, and the upper row starts far enough above it for the
+    # bottom plate's 0.6 um enclosure. The PCell's TopMetal1 inset changes with the unit's size.
+    # Its Metal3 line runs north under the lower unit, where the VSS plate screens it.
+    unit = layout.create_cell("cmim", "SG13_dev", {"w": "8u", "l": "8u"})
+    plate_top_metal = unit.dbbox_per_layer(layout.layer(*LAYERS["TopMetal1"]))
+    upper_island_y = MIM_Y + plate_top_metal.top + 1.64 + 0.63
+    upper_y = upper_island_y + 1.12
+    delay_rows = {"P1D1": MIM_Y, "P1D2": upper_y, "P2D1": MIM_Y, "P2D2": upper_y}
+    delay_west = axis - DELAY_GAP / 2 - DELAY_UNIT
+    for net, y in delay_rows.items():
+        x = delay_west if net.startswith("P1") else axis + DELAY_GAP / 2
+        place(cell, "cmim", {"w": "8u", "l": "8u"}, db.DTrans(x, y))
 
     # One bottom plate on VSS under every MIM, down to the rail on the axis
-    plate_left, plate_right = HOLD_CAP_X - 0.6, axis + 8.4
-    rect(cell, "Metal5", plate_left, MIM_Y - 0.6, plate_right, MIM_Y + 3.6)
+    # The plate is cut around the upper row's islands.
+    islands = {"DRAMP": HOLD_CAP_X + 1.5}
+    for net in delay_rows:
+        xs = [x for x, _ in nets[net]]
+        islands[net] = (min(xs) + max(xs)) / 2
+    plate_left, plate_right = HOLD_CAP_X - 0.6, 2 * axis - delay_west + 0.6
+    plate_top = upper_y + DELAY_UNIT + 0.6
+    cut_bottom, cut_top = upper_island_y - 0.52, upper_island_y + 0.52
+    cuts = sorted(islands[net] for net in ("P1D2", "P2D2"))
+    rect(cell, "Metal5", plate_left, MIM_Y - 0.6, plate_right, cut_bottom)
+    rect(cell, "Metal5", plate_left, cut_bottom, delay_west - 0.6, MIM_Y + 14.6)
+    edges = [delay_west - 0.6] + [edge for x in cuts for edge in (x - 0.52, x + 0.52)] + [plate_right]
+    for left, right in zip(edges[::2], edges[1::2]):
+        rect(cell, "Metal5", left, cut_bottom, right, plate_top)
+    for x in cuts:
+        rect(cell, "Metal5", x - 0.52, cut_top, x + 0.52, plate_top)
     via_stack(cell, axis, MIM_Y - 0.3, "Metal3", "Metal5", CLOCK_PADS)
     rect(cell, "Metal3", axis - 0.11, sum(VSS_RAIL) / 2, axis + 0.11, MIM_Y - 0.3)
     via_stack(cell, axis, sum(VSS_RAIL) / 2, "Metal1", "Metal3", CLOCK_PADS)
     centred(cell, "Metal2", axis, sum(VSS_RAIL) / 2, 0.6, 0.3)
 
-    # Top plates out to Metal5 islands in the band south of the row
-    islands = {"DRAMP": HOLD_CAP_X + 1.5}
-    islands.update(delay_caps)
-    for island_x in islands.values():
-        rect(cell, "TopMetal1", island_x - 0.82, ISLAND_Y - 0.63, island_x + 0.82, MIM_Y + 0.5)
-        centred(cell, "Metal5", island_x, ISLAND_Y, 0.62, 0.62)
-        centred(cell, "TopVia1", island_x, ISLAND_Y, 0.42, 0.42)
-        via_stack(cell, island_x, ISLAND_Y, "Metal3", "Metal5", CLOCK_PADS)
+    # Top plates out to Metal5 islands just south of each MIM
+    island_y = {net: upper_island_y if net in ("P1D2", "P2D2") else ISLAND_Y for net in islands}
+    for net, island_x in islands.items():
+        y = island_y[net]
+        rect(cell, "TopMetal1", island_x - 0.82, y - 0.63, island_x + 0.82, y + MIM_Y - ISLAND_Y + 0.5)
+        centred(cell, "Metal5", island_x, y, 0.62, 0.62)
+        centred(cell, "TopVia1", island_x, y, 0.42, 0.42)
+        via_stack(cell, island_x, y, "Metal3", "Metal5", CLOCK_PADS)
 
     # Channel up to the band on Metal3
     def north(net, x, y_top):
@@ -252,9 +279,9 @@ def draw_clockgen(layout):
     for net in ("P1D1", "P1D2", "P2D1", "P2D2", "DRAMP"):
         xs = [x for x, _ in nets[net]]
         x = (min(xs) + max(xs)) / 2
-        north(net, x, ISLAND_Y)
-        rect(cell, "Metal3", min(x, islands[net]) - 0.11, ISLAND_Y - 0.11,
-             max(x, islands[net]) + 0.11, ISLAND_Y + 0.11)
+        y = island_y[net]
+        north(net, x, y)
+        rect(cell, "Metal3", min(x, islands[net]) - 0.11, y - 0.11, max(x, islands[net]) + 0.11, y + 0.11)
 
     # Resistor ends
     ck_end = (resistor_x + 0.25, resistor_y - 0.28)
@@ -266,7 +293,7 @@ def draw_clockgen(layout):
     north("CK", ck_end[0], ck_end[1])
 
     # Ports
-    north_edge = MIM_Y + 14.6
+    north_edge = max(MIM_Y + 14.6, plate_top)
     clk_x = nets["CLK"][0][0]
     north("CLK", clk_x, north_edge - 0.145)
     label(cell, "Metal3", "CLK", clk_x, north_edge - 0.1, 0.2)

@@ -53,19 +53,20 @@ XSB2 STROBEB STROBE VDD VSS bor_clockgen_inv wn=1u wp=2u
 * Each NOR takes the other phase's final output, so the gap holds whatever the buffer delays.
 * The delay pairs are slow inverters loaded by MIM units. Left unloaded, a long inverter's own
 * Miller charge kicked its output 0.2 V below ground and stalled the simulator.
+* The units are 8 by 8 um because 3 by 3 um gave a 2 ns gap at ff_hot, short of the 5 ns minimum.
 XNR1 ADONEB PH2 P1 VDD VSS bor_clockgen_nor
 XNR2 ADONE PH1 P2 VDD VSS bor_clockgen_nor
 XD1A P1 P1D1 VDD VSS bor_clockgen_inv wn=0.3u wp=0.6u l=1u
-XC1A P1D1 VSS cap_cmim w=3u l=3u
+XC1A P1D1 VSS cap_cmim w=8u l=8u
 XD1B P1D1 P1D2 VDD VSS bor_clockgen_inv wn=0.3u wp=0.6u l=1u
-XC1B P1D2 VSS cap_cmim w=3u l=3u
+XC1B P1D2 VSS cap_cmim w=8u l=8u
 XB1A P1D2 PH1B0 VDD VSS bor_clockgen_inv
 XB1B PH1B0 PH1 VDD VSS bor_clockgen_inv wn=1u wp=2u
 XB1C PH1 PH1B VDD VSS bor_clockgen_inv wn=1u wp=2u
 XD2A P2 P2D1 VDD VSS bor_clockgen_inv wn=0.3u wp=0.6u l=1u
-XC2A P2D1 VSS cap_cmim w=3u l=3u
+XC2A P2D1 VSS cap_cmim w=8u l=8u
 XD2B P2D1 P2D2 VDD VSS bor_clockgen_inv wn=0.3u wp=0.6u l=1u
-XC2B P2D2 VSS cap_cmim w=3u l=3u
+XC2B P2D2 VSS cap_cmim w=8u l=8u
 XB2A P2D2 PH2B0 VDD VSS bor_clockgen_inv
 XB2B PH2B0 PH2 VDD VSS bor_clockgen_inv wn=1u wp=2u
 XB2C PH2 PH2B VDD VSS bor_clockgen_inv wn=1u wp=2u
