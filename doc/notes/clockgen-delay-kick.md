@@ -1,5 +1,8 @@
 # Clock generator delay pair kicked below ground
 
+Superseded in part: the delay units are now 8 x 8 um MIMs, for the plan's 5 ns smallest gap
+(clock generator notes). The cause and the fix below still hold.
+
 The non-overlap delay pairs were first long inverters (L = 2 um) driving only the next gate.
 Their own gate-drain charge kicked the output about 0.2 V below ground on every edge, and ngspice
 stalled there with "timestep too small".

@@ -37,3 +37,12 @@ often.
 
 The bias bench keeps Gear integration in its own deck, because trapezoidal steps ring on the
 source currents that it measures.
+
+## Operating point of the extracted core
+
+The first sign-off on the core drawn as one cell lost one of 120 trip runs: sample 35 at ss_cold
+found no operating point (dynamic and true gmin stepping, source stepping and the transient
+operating point all failed, every node NaN). The same deck with seed 36, with Gear integration or
+with gmin 1e-11 instead of the default 1e-12 found it and made all six decisions. The monitor's
+configuration now sets `gmin=1e-11`. Across a junction at 1 V that is 10 pA, which moves a top
+plate of 1.1 pF by under 5 uV in a clock.
