@@ -15,6 +15,9 @@ INPUTS = "core_probe.inputs"
 PROBE_CELL = "bor_core_probe"
 
 
+TROUBLE = ("timestep too small", "solution failed", "op failed", "could not be simulated")
+
+
 class ProbeError(Exception):
     """The core's netlist lacks what a bench reaches for, or a run failed."""
 
@@ -82,7 +85,7 @@ def probe_netlist(text, exposed, splits):
 def figures_from(log, names):
     for line in log.splitlines():
         lowered = line.strip().lower()
-        if lowered.startswith("error") or "timestep too small" in lowered:
+        if lowered.startswith("error") or any(words in lowered for words in TROUBLE):
             raise ProbeError(line.strip())
     found = {}
     for name in names:

@@ -26,11 +26,17 @@ class ShiftError(Exception):
     """A run failed or printed no figure."""
 
 
-def meas_value(log, name):
+TROUBLE = ("timestep too small", "solution failed", "op failed", "could not be simulated")
+
+
+def check_log(log):
     for line in log.splitlines():
         lowered = line.strip().lower()
-        if lowered.startswith("error") or "timestep too small" in lowered:
+        if lowered.startswith("error") or any(words in lowered for words in TROUBLE):
             raise ShiftError(line.strip())
+
+
+def meas_value(log, name):
     found = re.findall(rf"^\s*{name}\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)
     if len(found) != 1:
         raise ShiftError(f"the log has {len(found)} values of {name}")
@@ -60,6 +66,10 @@ def run(folder, view, deck, inputs, figure):
     (place / "ngspice.log").write_text(log)
     if done.returncode != 0:
         raise ShiftError(f"{view}: ngspice exited with {done.returncode}, see {view}/ngspice.log")
+    try:
+        check_log(log)
+    except ShiftError as error:
+        raise ShiftError(f"{view}: {error}, see {view}/ngspice.log") from None
     if figure == "trip_v":
         return trip_value(place, log)
     return meas_value(log, figure)

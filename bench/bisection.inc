@@ -1,6 +1,6 @@
 * Bisection of a held rail, one level a clock
-* The deck sets decisions, low, high and level, and pauses its transient at 1.2 us. Decision k is
-* made at the strobe k us and read 0.2 us later, in PH1, where vsupply moves to the next level.
+* The deck sets decisions, low, high and level, and pauses its transient at 1.3 us. Decision k is
+* made at the strobe k us and read 0.3 us later, in PH1, where vsupply moves to the next level.
 * The transient is left paused at the last read, so the deck decides what follows.
 let k = 1
 while k <= decisions
@@ -16,7 +16,7 @@ while k <= decisions
   alter vsupply dc = $&level
   let k = k + 1
   if k <= decisions
-    let tnext = (k + 0.2)*1e-6
+    let tnext = (k + 0.3)*1e-6
     delete all
     stop when time > $&tnext
     resume

@@ -11,7 +11,7 @@ Baftrip assertion delay on a 15 mV/us rail fall from the run's own static trip p
 vsupply supply held dc 1.08
 vfall held 0 pwl(0 0 {tfall} 0 {tfall+20u} -0.3)
 .include stimulus.inc
-vresetshape resetshape 0 pwl(0 0 6.2u 0 6.201u 1)
+vresetshape resetshape 0 pwl(0 0 6.3u 0 6.301u 1)
 breset resetsource 0 v=v(resetshape)*v(vdd)
 rreset resetsource rst_n 1k
 
@@ -26,12 +26,12 @@ save vdd bor dec clk xdut.clk_ok xdut.bias_ok xdut.ph1 xdut.xcore.ph1e xdut.xcor
 echo "event bisection_end $&bisection_end"
 echo "event fall_start $&fall_start"
 
-* Bisection, one level a clock, read 0.2 us after each strobe
+* Bisection, one level a clock, read 0.3 us after each strobe
 let decisions = 6
 let low = 1.048
 let high = 1.112
 let level = 1.08
-stop when time > 1.2e-6
+stop when time > 1.3e-6
 tran 2n 36u
 .include bisection.inc
 

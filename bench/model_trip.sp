@@ -16,7 +16,7 @@ set wr_vecnames
 save vdd dec bias_ok ph1 xcore.ph1e xcore.strobe
 let level = 0.5*(low + high)
 let stop = (decisions + 0.5)*1e-6
-stop when time > 1.2e-6
+stop when time > 1.3e-6
 tran 5n $&stop
 .include bisection.inc
 

@@ -23,7 +23,7 @@ echo "event bisection_decisions $&decisions"
 let low = 1.048
 let high = 1.112
 let level = 1.08
-stop when time > 1.2e-6
+stop when time > 1.3e-6
 let tstop = (decisions + 0.5)*1e-6
 tran 5n $&tstop
 .include bisection.inc

@@ -57,3 +57,8 @@ def test_figures_need_one_value_each():
         core_probe.figures_from("nothing\n", ["phase_margin_deg"])
     with pytest.raises(core_probe.ProbeError, match="(?i)timestep too small"):
         core_probe.figures_from("doAnalyses: TRAN:  Timestep too small\nphase_margin_deg = 1\n", ["phase_margin_deg"])
+
+
+def test_a_failed_transient_fails():
+    with pytest.raises(core_probe.ProbeError, match="solution failed"):
+        core_probe.figures_from("Transient solution failed -\nphase_margin_deg = 1\n", ["phase_margin_deg"])

@@ -105,7 +105,7 @@ def test_ramp_trip_needs_the_run_past_the_low_decision():
 # Trip by bisection
 
 def bisection_rail(true_trip, decisions=6, low=1.048, high=1.112, then=None):
-    """Rail of a bisection deck: level k is held from (k - 1) + 0.2 us, decided at the strobe k us."""
+    """Rail of a bisection deck: level k is held from (k - 1) + 0.3 us, decided at the strobe k us."""
     levels = []
     level = 0.5 * (low + high)
     for _ in range(decisions):
@@ -115,7 +115,7 @@ def bisection_rail(true_trip, decisions=6, low=1.048, high=1.112, then=None):
         else:
             low = level
         level = 0.5 * (low + high)
-    changes = np.array([0.2e-6 + index * 1e-6 for index in range(1, decisions)])
+    changes = np.array([0.3e-6 + index * 1e-6 for index in range(1, decisions)])
 
     def rail(time):
         index = np.searchsorted(changes, time, side="right")
@@ -135,9 +135,9 @@ BISECTION = {"bisection_decisions": 6.0}
 
 
 def trip_run(true_trip=1.0803):
-    """The trip deck: six held levels, run until 0.2 us after the sixth strobe."""
+    """The trip deck: six held levels, run until 0.3 us after the sixth strobe."""
     rail, levels = bisection_rail(true_trip)
-    signals, time = clocked_waves(rail, 6.2e-6, decide=lambda value: value > true_trip)
+    signals, time = clocked_waves(rail, 6.3e-6, decide=lambda value: value > true_trip)
     return time, bias_at_start(signals, time), dict(BISECTION)
 
 

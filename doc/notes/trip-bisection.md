@@ -3,8 +3,14 @@
 The trip bench used to ramp the rail down at 1 mV/us until the first low decision, about 23
 clocks a run. It now holds the rail at one level a clock and bisects over 1.048 to 1.112 V with
 six decisions, which leaves a bracket of 1 mV, as fine as the ramp's steps. The level is changed
-0.2 us after each strobe, in PH1, and the operating point is found in PH1 with the bias running,
-so the first decision at 1 us already counts. A run is 6.2 clocks.
+0.3 us after each strobe, in PH1, and the operating point is found in PH1 with the bias running,
+so the first decision at 1 us already counts. A run is 6.3 clocks.
+
+The level used to change 0.2 us after each strobe. On the extracted core at ss_cold PH1 rises
+0.199 us after CLK (the clock generator's td is 184 ns there), so the last read came 0.7 ns after
+the decision, and the measurement, which wants the run to last 10 ns past the last decision,
+refused the run. PH1 lasts until about 0.51 us after CLK at every corner, so a read at 0.3 us lies
+in PH1 with over 100 ns to spare on both sides.
 
 A bisection visits levels on both sides of the trip point in turn, while a ramp only comes
 from above, so the two agree only if a decision does not depend on the one before. The
