@@ -16,6 +16,11 @@ set wr_vecnames
 save vdd dec bias_ok ph1 xcore.ph1e xcore.strobe
 let level = 0.5*(low + high)
 let stop = (decisions + 0.5)*1e-6
+* Operating point by a power-up with the clock held high: the supply steps on through 1 ohm into
+* 10 nF and the core settles for 4 us in steps of at most 10 ns, then the transient starts there. A DC
+* solution from 0 V lands some mismatch samples on the output latch's metastable point, and the
+* extracted core at ss_cold failed it in about a third of them (core operating-point note).
+optran 0 0 0 10n 4u 0
 stop when time > 1.3e-6
 tran 5n $&stop
 .include bisection.inc

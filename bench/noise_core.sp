@@ -21,6 +21,9 @@ xdecload dec 0 cparasitic c=50f
 * The top plates float in PH2 and the simulator's rshunt would pull them to ground. Each is held
 * instead through 1 Gohm at the level it had in PH1, which leaves it floating above 100 Hz.
 vholdsourcep holdp 0 0
+* Output latch of the extracted core in one of its states for the DC solution in PH2, at the
+* deck's rail of 1.08 V
+.nodeset v(xcore.xlatch_qb)=0 v(xcore.xlatch_q)=1.08
 vholdsourcen holdn 0 0
 rholdp xp holdp 1e9 noisy=0
 rholdn xn holdn 1e9 noisy=0
@@ -37,11 +40,17 @@ xfreeload freedec 0 cparasitic c=5f
 * Values are carried between analyses as strings, since each analysis opens its own plot.
 
 * Top plates in PH1, where PH2 holds them
+* The operating points in PH1 come from a power-up with CLK held high, as in the trip bench: the
+* supply steps on and the core settles for 4 us. A DC solution from 0 V failed at
+* ss_cold on the extraction (core operating-point note).
+optran 0 0 0 10n 4u 0
 op
 let xp_level = v(xp)
 let xn_level = v(xn)
 alter vholdsourcep dc=$&xp_level
 alter vholdsourcen dc=$&xn_level
+set xp_held = $&xp_level
+set xn_held = $&xn_level
 
 * Noise held on the top plates when PH1E opens
 * onoise_total is already the rms voltage.
@@ -49,8 +58,20 @@ noise v(xp,xn) vsupply dec 20 1k 100g
 set sampled = $&onoise_total
 
 * Compare phase
+* The top plates float behind their holds here, which a power-up would leave near 0 V for a
+* millisecond, so this operating point is a DC solution (ngspice's default order). The nodeset
+* on the core's output latch keeps it off the metastable point, without which it failed at
+* ss_cold, and a run whose plates sit far from their PH1 levels, as a transient fallback from
+* 0 V would leave them, stops.
 alter vclk dc=0
+optran 1 1 1 100n 10u 0
 op
+let xp_shift = abs(v(xp) - $xp_held)
+let xn_shift = abs(v(xn) - $xn_held)
+if xp_shift > 0.2 or xn_shift > 0.2
+  echo "error: the top plates sit more than 0.2 V from their PH1 levels in the PH2 operating point"
+  quit 1
+end
 let common = 0.5*(v(outp) + v(outn))
 set common = $&common
 
@@ -71,6 +92,7 @@ alter @vsupply[acmag]=0
 * The core goes back to PH1 for this transient, whose operating point in PH2 failed at ss_cold.
 alter vclk dc=$&rail
 alter vcommon dc=$common
+optran 0 0 0 10n 4u 0
 tran 0.1n 150n
 let half = 0.5*rail
 let outputs = 0.5*(v(xfree.op) + v(xfree.on))

@@ -23,6 +23,11 @@ echo "event bisection_decisions $&decisions"
 let low = 1.048
 let high = 1.112
 let level = 1.08
+* Operating point by a power-up with the clock held high: the supply steps on through 1 ohm into
+* 10 nF and the core settles for 4 us in steps of at most 10 ns, then the transient starts there. A DC
+* solution from 0 V lands some mismatch samples on the output latch's metastable point, and the
+* extracted core at ss_cold failed it in about a third of them (core operating-point note).
+optran 0 0 0 10n 4u 0
 stop when time > 1.3e-6
 let tstop = (decisions + 0.5)*1e-6
 tran 5n $&tstop

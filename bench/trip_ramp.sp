@@ -16,6 +16,8 @@ set wr_vecnames
 save vdd dec bias_ok ph1 xcore.ph1e xcore.strobe
 
 * Stop at the first low decision once the ramp runs
+* Operating point by a power-up with the clock held high, as in the trip bench
+optran 0 0 0 10n 4u 0
 stop when v(dec) < 0.3 when time > 6e-6
 tran 5n 48u
 let tlast = time[length(time)-1]

@@ -40,6 +40,9 @@ source currents that it measures.
 
 ## Operating point of the extracted core
 
+Superseded for the core's benches: they now take their operating point from a power-up (core
+operating-point note), because gmin 1e-11 did not hold in the next sign-off.
+
 The first sign-off on the core drawn as one cell lost one of 120 trip runs: sample 35 at ss_cold
 found no operating point (dynamic and true gmin stepping, source stepping and the transient
 operating point all failed, every node NaN). The same deck with seed 36, with Gear integration or
