@@ -273,7 +273,8 @@ def corner_parameters(folder, header, netlist, vref, temperature):
     runs["preamp"] = run_deck(folder, "preamp", "model_preamp.sp",
                               inputs({"rail": RAIL_AT_TRIP, "ct": divider.ct, "input_step": PREAMP_STEP}))
     out_cm, nbias = need(runs["preamp"], ["out_cm", "nbias"], "preamp")
-    runs["noise"] = run_deck(folder, "noise", "model_noise.sp", inputs({"rail": RAIL_AT_TRIP, "vref": vref}))
+    runs["noise"] = run_deck(folder, "noise", "model_noise.sp", inputs(
+        {"rail": RAIL_AT_TRIP, "vref": vref}, extra=[core_probe(folder, netlist_text)]))
     runs["clock"] = run_deck(folder, "clock", "model_clock.sp", inputs({"rail": RAIL_AT_TRIP, "common": out_cm}))
     runs["latch"] = run_deck(folder, "latch", "model_latch.sp", inputs(
         {"rail": RAIL_AT_TRIP, "common": out_cm, "steps": LATCH_NOMINAL_STEPS, "span": LATCH_SPAN,
@@ -296,6 +297,18 @@ def corner_parameters(folder, header, netlist, vref, temperature):
 
     unit_sigma = model.kit_unit_mismatch(kit_capacitor_library(), divider.unit_geometry)
     return parameters_from_runs(runs, divider, vref, temperature, unit_sigma)
+
+
+def core_probe(folder, netlist_text):
+    """The core as bor_core_probe, with the top plates and the preamplifier outputs as ports."""
+    # core_probe reads this module's deck helpers, so it is imported here and not at the top.
+    from baftrip.core_probe import ProbeError, probe_netlist
+    path = folder / "bor_core_probe.spice"
+    try:
+        path.write_text(probe_netlist(netlist_text, ["xp", "xn", "outp", "outn"], []))
+    except ProbeError as error:
+        raise BenchError(f"noise: {error}") from None
+    return path
 
 
 def kit_capacitor_library():

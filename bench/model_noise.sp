@@ -1,26 +1,20 @@
-Baftrip model block: reference current and noise of the divider and preamplifier
+Baftrip model block: reference current and noise of the divider and preamplifier, on the core
 .include model.inputs
 .csparam rail={rail}
+
+* The core as bor_core_probe, a copy of its netlist with the top plates and the preamplifier
+* outputs as ports, so the noise sees the wiring that the core's extraction gives those nets.
+* The blocks alone, as schematics, carry no wiring on the preamplifier outputs, and their wider
+* bandwidth in offset storage held 2.6 times the noise on the top plates (model note).
 
 * Rail at the trip point, reference straight from its source
 vsupply vdd 0 dc {rail} ac 0
 vrefsource vref 0 {vref}
 
-* Phases as in PH1, offset storage
-vph1 ph1 0 {rail}
-vph1b ph1b 0 0
-vph2 ph2 0 0
-vph2b ph2b 0 {rail}
-vph1e ph1e 0 {rail}
-vph1eb ph1eb 0 0
-vstrobe strobe 0 0
-
-xbias vdd 0 nbias bias_ok bor_bias
-xwirebias nbias 0 cparasitic c=5f
-xokload bias_ok 0 cparasitic c=3f
-xdivider vdd 0 vref ph1 ph1b ph2 ph2b xp xn bor_divider
-xpreamp vdd 0 nbias xp xn outp outn ph1e ph1eb bor_preamp
-xlatch vdd 0 outn outp strobe dec bor_latch
+* CLK held high, so the core rests in PH1 (offset storage), and low for PH2 (compare), where
+* STROBE stays low and the latch precharged
+vclk clk 0 dc {rail}
+xcore vdd 0 vref clk dec bias_ok ph1 clk_ok xp xn outp outn bor_core_probe
 xdecload dec 0 cparasitic c=50f
 
 * Gate bias for the PH2 operating point
@@ -30,38 +24,48 @@ vholdsourcep holdp 0 0
 vholdsourcen holdn 0 0
 rholdp xp holdp 1e9 noisy=0
 rholdn xn holdn 1e9 noisy=0
+* Output latch of the extracted core in one of its states for the DC solution in PH2, at the
+* deck's rail of 1.08 V, as in the noise bench
+.nodeset v(xcore.xlatch_qb)=0 v(xcore.xlatch_q)=1.08
 
 .control
-* Reference current with the VREF switches of CbP off, and the top plates' level for PH2
+* Top plates' level in PH1, for PH2
+* The operating point comes from a power-up with CLK held high, as in the trip bench (core
+* operating-point note). It is the power-up's last time point, whose capacitor currents reach
+* VREF, so the reference current is read from DC solutions below.
+optran 0 0 0 10n 4u 0
 op
-let leak_ph1 = -i(vrefsource)
-echo result leak_ph1 $&leak_ph1
 let xp_level = v(xp)
 let xn_level = v(xn)
 alter vholdsourcep dc=$&xp_level
 alter vholdsourcen dc=$&xn_level
+set xp_held = $&xp_level
+set xn_held = $&xn_level
 
 * Noise held on the top plates when PH1E opens
+* onoise_total is already the rms voltage.
 noise v(xp,xn) vsupply dec 20 1k 100g
-setplot noise2
 let sampled = onoise_total
 echo result sampled $&sampled
 setplot const
 
 * Compare phase
-alter vph1 dc=0
-alter vph1b dc=$&rail
-alter vph2 dc=$&rail
-alter vph2b dc=0
-alter vph1e dc=0
-alter vph1eb dc=$&rail
+* A DC solution with the latch's nodeset, as in the noise bench; a run whose top plates sit far
+* from their PH1 levels stops.
+alter vclk dc=0
+optran 1 1 1 100n 10u 0
 op
+let xp_shift = abs(v(xp) - $xp_held)
+let xn_shift = abs(v(xn) - $xn_held)
+if xp_shift > 0.2 or xn_shift > 0.2
+  echo "error: the top plates sit more than 0.2 V from their PH1 levels in the PH2 operating point"
+  quit 1
+end
 let leak_ph2 = -i(vrefsource)
 echo result leak_ph2 $&leak_ph2
 
 * Preamplifier noise at the latch inputs during the decision
 noise v(outn,outp) vsupply dec 20 1k 100g
-setplot noise4
 let preamp_noise = onoise_total
 echo result preamp_noise $&preamp_noise
 
@@ -72,5 +76,18 @@ let rail_gain_ac = 2*mag(v(xn,xp))/mag(v(vdd))
 echo result rail_gain_ac $&rail_gain_ac
 let preamp_gain_ac = mag(v(outn,outp))/mag(v(xn,xp))
 echo result preamp_gain_ac $&preamp_gain_ac
+
+* Reference current in PH1, from a DC solution as in PH2
+alter @vsupply[acmag]=0
+alter vclk dc=$&rail
+op
+let xp_shift = abs(v(xp) - $xp_held)
+let xn_shift = abs(v(xn) - $xn_held)
+if xp_shift > 0.2 or xn_shift > 0.2
+  echo "error: the top plates sit more than 0.2 V from their PH1 levels in the PH1 DC solution"
+  quit 1
+end
+let leak_ph1 = -i(vrefsource)
+echo result leak_ph1 $&leak_ph1
 .endc
 .end
