@@ -19,11 +19,17 @@ xdecload dec 0 cparasitic c=50f
 
 * Gate bias for the PH2 operating point
 * The top plates float in PH2 and the simulator's rshunt would pull them to ground. Each is held
-* instead through 1 Gohm at the level it had in PH1, which leaves it floating above 100 Hz.
+* at the level it had in PH1 through a resistor and 1 MH in series. In PH1 the resistor is
+* 1 Gohm, which the preamplifier's feedback overrides. For PH2 it drops to 1 kohm, so the DC
+* solution sees the plates pinned, which it found on the extracted core where a plate held
+* through 1 Gohm alone failed, while the inductor leaves them floating above 1 kHz (63 Gohm at
+* 10 kHz against 11 Mohm of the plate's own capacitance). Neither part is noisy.
 vholdsourcep holdp 0 0
 vholdsourcen holdn 0 0
-rholdp xp holdp 1e9 noisy=0
-rholdn xn holdn 1e9 noisy=0
+rholdp holdp holdlp 1e9 noisy=0
+rholdn holdn holdln 1e9 noisy=0
+lholdp holdlp xp 1e6
+lholdn holdln xn 1e6
 * Output latch of the extracted core in one of its states for the DC solution in PH2, at the
 * deck's rail of 1.08 V, as in the noise bench
 .nodeset v(xcore.xlatch_qb)=0 v(xcore.xlatch_q)=1.08
@@ -50,9 +56,11 @@ echo result sampled $&sampled
 setplot const
 
 * Compare phase
-* A DC solution with the latch's nodeset, as in the noise bench; a run whose top plates sit far
+* A DC solution with the latch's nodeset and the plates pinned; a run whose top plates sit far
 * from their PH1 levels stops.
 alter vclk dc=0
+alter rholdp = 1e3
+alter rholdn = 1e3
 optran 1 1 1 100n 10u 0
 op
 let xp_shift = abs(v(xp) - $xp_held)
@@ -77,7 +85,7 @@ echo result rail_gain_ac $&rail_gain_ac
 let preamp_gain_ac = mag(v(outn,outp))/mag(v(xn,xp))
 echo result preamp_gain_ac $&preamp_gain_ac
 
-* Reference current in PH1, from a DC solution as in PH2
+* Reference current in PH1, from a DC solution with the plates pinned as in PH2
 alter @vsupply[acmag]=0
 alter vclk dc=$&rail
 op

@@ -19,14 +19,21 @@ xdecload dec 0 cparasitic c=50f
 
 * Gate bias for the PH2 operating point
 * The top plates float in PH2 and the simulator's rshunt would pull them to ground. Each is held
-* instead through 1 Gohm at the level it had in PH1, which leaves it floating above 100 Hz.
+* at the level it had in PH1 through a resistor and 1 MH in series. In PH1 the resistor is
+* 1 Gohm, which the preamplifier's feedback overrides. For PH2 it drops to 1 kohm, so the DC
+* solution sees the plates pinned, while the inductor leaves them floating above 1 kHz (63 Gohm
+* at 10 kHz against 11 Mohm of the plate's own capacitance). Neither part is noisy. Held
+* through 1 Gohm alone, the plates of the 27-unit divider fault found no DC solution at ss_cold
+* in the model's copy of this deck (core operating-point note).
 vholdsourcep holdp 0 0
+vholdsourcen holdn 0 0
+rholdp holdp holdlp 1e9 noisy=0
+rholdn holdn holdln 1e9 noisy=0
+lholdp holdlp xp 1e6
+lholdn holdln xn 1e6
 * Output latch of the extracted core in one of its states for the DC solution in PH2, at the
 * deck's rail of 1.08 V
 .nodeset v(xcore.xlatch_qb)=0 v(xcore.xlatch_q)=1.08
-vholdsourcen holdn 0 0
-rholdp xp holdp 1e9 noisy=0
-rholdn xn holdn 1e9 noisy=0
 
 * Latch alone, at the preamplifier's output common mode
 * One copy decides once for its integration time, the held copy gives its noise density.
@@ -59,11 +66,13 @@ set sampled = $&onoise_total
 
 * Compare phase
 * The top plates float behind their holds here, which a power-up would leave near 0 V for a
-* millisecond, so this operating point is a DC solution (ngspice's default order). The nodeset
-* on the core's output latch keeps it off the metastable point, without which it failed at
-* ss_cold, and a run whose plates sit far from their PH1 levels, as a transient fallback from
-* 0 V would leave them, stops.
+* millisecond, so this operating point is a DC solution (ngspice's default order) with the
+* plates pinned. The nodeset on the core's output latch keeps it off the metastable point,
+* without which it failed at ss_cold, and a run whose plates sit far from their PH1 levels, as a
+* transient fallback from 0 V would leave them, stops.
 alter vclk dc=0
+alter rholdp = 1e3
+alter rholdn = 1e3
 optran 1 1 1 100n 10u 0
 op
 let xp_shift = abs(v(xp) - $xp_held)
