@@ -11,7 +11,8 @@ to the benches, which simulates the deglitch counter as event-driven logic (d_co
 with kit cells at its pins) in the step bench, the 100 us ramps and the fall bench to save
 simulation time. Rows 20 to 28 come from a review of the drawn blocks, the benches, the model and
 the documents as landed in commit 830830f, and rows 29 to 33 from a review of the revised plan
-(clock watchdog, selectable threshold, the core's floorplan and the model's block terms).
+(clock watchdog, selectable threshold, the core's floorplan and the model's block terms). Rows 34
+and 35 come from the first full sign-offs on the core extracted as one cell.
 
 .. list-table::
    :header-rows: 1
@@ -170,6 +171,11 @@ the documents as landed in commit 830830f, and rows 29 to 33 from a review of th
      - Open. The budget is judged on the CI run as the plan says. CI now prints the CPU time of
        one reference trip run at typical beside every sign-off run, so the figure of one
        machine can be scaled to another's, and the simulation-budget note records the ratio.
+       With the core extracted as one cell the budget is missed on this machine too: the make
+       signoff runs of 14dc40a and d7c9cbb took 173.6 and 189.4 CPU minutes beside reference
+       trip runs of 26.4 and 29.6 CPU s. A truncation factor of 20 brought it to 131.8 but
+       stalled 2 of 120 trip runs, the fourth recorded attempt. The item is listed in
+       ``signoff/pending``.
      - The CPU table that CI prints (``scripts/cpu_summary.py``) and the simulation-budget
        note.
    * - 17
@@ -202,11 +208,15 @@ the documents as landed in commit 830830f, and rows 29 to 33 from a review of th
        0.49 um from the latch inputs. No extraction sees that wiring, although 10 um of
        unbalanced route beside a clock uses most of a 2 mV allowance.
      - high
-     - Open, for the core's layout: draw the core as one cell, with XP and XN leaving the array
-       as a mirrored pair over a VSS shield and the clocks entering from the far side, extract
-       it as one cell and run every row on it.
-     - Not yet covered. ``trip_spread`` and ``fall_delay`` still run on the blocks extracted
-       one by one.
+     - The core is drawn as one cell (``layout/bor_core.py``), with XP and XN leaving the array
+       as a mirrored pair over a VSS shield, the clocks entering the divider from the far side
+       of its switches and STROBE entering the latch from the top. It is extracted as one cell,
+       and every transistor row of ``signoff/baftrip.toml`` runs on that extraction. The top
+       plates couple 0.06 fF or less to any clock line, and ``core_trip`` reads the extracted
+       core's trip minus its schematic's as -0.25, -0.38 and -0.13 mV at tt, ss_cold and
+       ff_hot (core layout note).
+     - ``core_trip`` in ``signoff/core.toml``, and every transistor row of
+       ``signoff/baftrip.toml`` on the extracted core.
    * - 21
      - The divider's zero holds only because two wiring terms of about 3.7 mV cancel (XP couples
        10.4 fF to BAP and 3.6 fF to BAN, 19.8 fF to BBP and 5.0 fF to BBN). Removing the
@@ -296,9 +306,12 @@ the documents as landed in commit 830830f, and rows 29 to 33 from a review of th
      - Once the bias is drawn and the core extracted, a fault that patches a schematic alone
        simulates nothing and is no longer caught.
      - high
-     - Open, for the core's layout: a circuit fault on a drawn block patches its layout script
-       too. Today the bias and the watchdog are not drawn, so their faults patch the schematic.
-     - The faults check.
+     - A circuit fault on a drawn block patches its layout script too, and its ``[[fault]]``
+       entry rebuilds the layout (``build = "make layout"``), so the extracted core carries the
+       fault and LVS still matches. The bias resistor fault shortens XR in ``bor_bias.sp`` and in
+       ``layout/bor_bias.py``, the watchdog fault does the same for the timer resistor's return,
+       and the 27-unit divider fault redraws the divider's CaP bank.
+     - The faults check of ``signoff/baftrip.toml`` and of ``signoff/clockwatch.toml``.
    * - 31
      - At 0.90 V every decision is low, so BOR is asserted before the clock stops and a
        clock-loss run from 0.90 V shows nothing.
@@ -317,6 +330,38 @@ the documents as landed in commit 830830f, and rows 29 to 33 from a review of th
      - Once ``signoff/baftrip.toml`` names only the core's layout, a model bench that lists the
        leaf blocks would read their schematics and go blind to the layout.
      - medium
-     - Open, for the core's layout: the model bench then lists ``bor_core`` and reads the top
-       plates' couplings from its flat extraction.
-     - Not yet covered.
+     - The model bench lists ``bor_core`` and reads the top plates' couplings and Cb/Ca from its
+       flat extraction (``baftrip/model_bench.py``), and its known-answer tests put 1 fF from XP
+       to the Ca bottom plate of a flat core at about -1.5 mV of trip.
+     - ``model_agreement`` and ``model_ramp_release``, and the model's tests.
+   * - 34
+     - The DC operating point of the extracted core is chaotic at ss_cold. In the sign-off of
+       bf8bdd2, 13 of the 40 trip samples reached it only through ngspice's transient fallback
+       and sample 22 found none, which lost the trip row, and the noise estimate lost its
+       ss_cold figure. Where the DC solution converges it can sit on the output latch's
+       metastable point (DEC at 0.37 V).
+     - high
+     - The core's trip, model and trip-ramp benches take their operating point from a power-up
+       (``optran 0 0 0 10n 4u 0``): the rail steps on with CLK held high and the core settles
+       for 4 us, so the bias starts through its start-up circuit and the latch falls into a real
+       state. The noise bench does the same in PH1, keeps a DC point in PH2 with a nodeset on
+       the latch and the top plates pinned through 1 kohm and 1 MH, and stops if the top plates
+       sit more than 0.2 V from their PH1 levels.
+     - ``trip_spread``, ``core_trip``, ``model_agreement`` and ``noise`` at ss_cold (core
+       operating-point note).
+   * - 35
+     - Once ``signoff/baftrip.toml`` named only the core's layout, the model's noise deck ran the
+       divider, preamplifier and latch alone as schematics, which carry no wiring on the
+       preamplifier outputs. In offset storage their wider bandwidth held 0.32 mV on the top
+       plates at ff_hot against 0.125 mV on the extracted core, and the model's noise of one
+       decision read 0.75 mV against the noise row's 0.49 mV (make signoff run of 14dc40a).
+     - medium
+     - The model's noise deck runs the extracted core through the same probe copy as the noise
+       row, and takes the noise held on the plates, the preamplifier noise, the VREF leakage and
+       the AC rail gain from it. Its PH2 point is a DC solution with the top plates pinned
+       through 1 kohm and 1 MH, which the 27-unit fault's core at ss_cold found where plates
+       held through 1 Gohm found none; the noise row's deck does the same. The preamplifier's
+       gain and offsets, the latch's offsets and noise, and td still come from those blocks
+       alone as schematics (model note).
+     - ``noise`` and the model's noise terms, which now agree within 0.002 mV, and the faults
+       check of ``signoff/baftrip.toml`` (the 27-unit fault runs the model bench).

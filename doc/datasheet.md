@@ -2,7 +2,7 @@
 
 Baftrip watches the 1.2 V core rail of a chip on IHP SG13G2 and asserts BOR while the rail is
 below 1.080 V. It runs from the rail it watches, from 0.90 V to 1.32 V and from -40 C to 85 C,
-needs no trim, and draws about 8.5 uA. The trip point is set by a ratio of capacitors and a 0.500 V
+needs no trim, and draws about 9.1 uA. The trip point is set by a ratio of capacitors and a 0.500 V
 reference, so it does not move with the unit capacitance, the process or the temperature.
 
 Once per clock a capacitive divider weighs the rail against the reference, a preamplifier with
@@ -29,6 +29,10 @@ may stop in the very brown-out the monitor must catch.
               +-> bor_clockwatch ------------------------------------------------------ CLK_OK
 ```
 
+The six analog blocks, bor_divider, bor_preamp, bor_latch, bor_clockgen, bor_bias and
+bor_clockwatch, are drawn and wired as one cell, bor_core. The counter, bor_deglitch, is
+synthesised onto the kit's cells and placed and routed by the kit's flow as a block of its own.
+
 During PH1 the preamplifier sits in unity feedback and stores its own offset on the top plates
 (XP, XN) of the divider, while the bottom plates sample the rail and ground. During PH2 the
 bottom plates swap, and the top plates step by
@@ -38,8 +42,8 @@ bottom plates swap, and the top plates step by
 where VDD1 is the rail at the sampling instant (PH1E falling) and VDD2 the rail at the strobe.
 With Ca of 25 units and Cb of 54 units on each side, the step changes sign at
 VDD = VREF x Cb/Ca = 0.500 V x 54/25 = 1.080 V. The preamplifier's offset reaches the rail
-divided by (A+1) and by the rail gain G = 2 Ca/CT (about 0.52), and the latch offset divided by
-A and G.
+divided by (A+1) and by the rail gain G = 2 Ca/CT (0.47 to 0.50 on the extracted core), and
+the latch offset divided by A and G.
 
 ## Pins
 
@@ -72,14 +76,13 @@ rail through 1 ohm. Larger source impedances or loads were not simulated.
 
 ## Electrical characteristics
 
-Every figure below comes from the CI run of commit 107d17b (`bash .ci/run` in a fresh clone,
-2026-12-23), which ended SIGNOFF PASS. The source column names what ran. "Blocks extracted"
-means the divider, preamplifier and latch each from its own capacitance extraction, joined by
-ideal nodes, with the bias, clock generator and watchdog as schematics. The counter runs as the
-kit's cell netlists ("cells") or as its RTL in ngspice's event-driven simulator behind kit cells
-("RTL"). The core is not yet drawn as one cell, so the wiring between the blocks is in no
-figure. Mismatch figures use 40 fixed-seed samples at each listed corner. Minimum and maximum
-are taken over the three corners below, typical is the tt figure.
+Every figure below comes from the `make signoff` run of commit d7c9cbb on this machine
+(2026-12-23), which ended SIGNOFF PASS in the monitor's configuration. The source column names
+what ran. "Extracted core" means `bor_core` from the capacitance extraction of its layout as one
+cell, the six analog blocks with their wiring and the wiring between them. The counter runs as
+the kit's cell netlists ("cells") or as its RTL in ngspice's event-driven simulator behind kit
+cells ("RTL"). Mismatch figures use 40 fixed-seed samples at each listed corner. Minimum and
+maximum are taken over the three corners below, typical is the tt figure.
 
 | Corner | MOS | Rail | Temperature | Resistors and capacitors |
 | --- | --- | --- | --- | --- |
@@ -89,40 +92,41 @@ are taken over the three corners below, typical is the tt figure.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 | --- | --- | --- | --- | --- | --- | --- |
-| Falling trip point, mean | 40 samples a corner | 1.0785 | 1.0795 | 1.0795 | V | blocks extracted |
-| Falling trip point, sigma | 40 samples a corner | 1.79 | 2.11 | 2.35 | mV | blocks extracted |
-| Falling trip point, mean minus 3 sigma | 40 samples a corner | 1.0715 | 1.0731 | 1.0740 | V | blocks extracted |
-| Falling trip point, mean plus 3 sigma | 40 samples a corner | 1.0847 | 1.0858 | 1.0858 | V | blocks extracted |
-| Release, rising ramp 0.90 to 1.20 V in 100 us | starting in reset | 1.1026 | 1.1027 | 1.1030 | V | blocks extracted, cells |
-| Release, rising ramp 0.90 to 1.20 V in 10 us | starting in reset | 1.1999 | 1.1999 | 1.1999 | V | blocks extracted, cells |
-| Assertion after a step from 1.20 to 0.90 V | ss_cold, 40 samples, worst phase | 2.279 | | 2.291 | clocks | blocks extracted, RTL |
-| Assertion delay, rail falling at 15 mV/us | from the crossing of the static trip point | 1.522 | 1.565 | 1.703 | us | blocks extracted, RTL |
-| Assertion after CLK stops, rail falling to 0.90 V | from the last CLK edge, stopped low or high | 2.62 | 4.76 | 8.43 | us | blocks extracted, RTL |
-| Watchdog timeout | CLK stopped high, low or at half the rail, rail 0.90 and 1.32 V | 2.89 | 5.0 | 8.65 | us | watchdog schematic |
-| Watchdog recovery | from the first CLK edge after a stop | | | 6.3 | ns | watchdog schematic |
-| Supply current, BOR released | tt only | | 8.50 | | uA | blocks extracted, cells |
-| Rail-referred noise sigma | estimate from .noise | 0.442 | 0.442 | 0.511 | mV | divider, preamplifier and latch extracted |
-| Bias start-up, to within 5% | from zero current | 0.342 | 0.418 | 0.475 | us | bias schematic |
-| Preamplifier phase margin in offset storage | | 101.8 | 101.8 | 104.2 | deg | divider and preamplifier extracted |
+| Falling trip point, mean | 40 samples a corner | 1.0793 | 1.0801 | 1.0801 | V | extracted core |
+| Falling trip point, sigma | 40 samples a corner | 1.68 | 1.85 | 2.19 | mV | extracted core |
+| Falling trip point, mean minus 3 sigma | 40 samples a corner | 1.0727 | 1.0745 | 1.0751 | V | extracted core |
+| Falling trip point, mean plus 3 sigma | 40 samples a corner | 1.0851 | 1.0856 | 1.0858 | V | extracted core |
+| Release, rising ramp 0.90 to 1.20 V in 100 us | starting in reset | 1.1026 | 1.1028 | 1.1030 | V | extracted core, cells |
+| Release, rising ramp 0.90 to 1.20 V in 10 us | starting in reset | 1.1999 | 1.1999 | 1.1999 | V | extracted core, cells |
+| Assertion after a step from 1.20 to 0.90 V | ss_cold, 40 samples, worst phase | 2.311 | | 2.323 | clocks | extracted core, RTL |
+| Assertion delay, rail falling at 15 mV/us | from the crossing of the static trip point | 1.469 | 1.584 | 1.659 | us | extracted core, RTL |
+| Assertion after CLK stops, rail falling to 0.90 V | from the last CLK edge, stopped low or high | 2.66 | 4.83 | 8.54 | us | extracted core, RTL |
+| Watchdog timeout | CLK stopped high, low or at half the rail, rail 0.90 and 1.32 V | 2.93 | | 8.76 | us | extracted watchdog |
+| Watchdog recovery | from the first CLK edge after a stop | | | 7.4 | ns | extracted watchdog |
+| Supply current, BOR released | tt only | | 9.12 | | uA | extracted core, cells |
+| Rail-referred noise sigma | estimate from .noise | 0.433 | 0.433 | 0.498 | mV | extracted core, latch term on latch schematics |
+| Bias start-up, to within 5% | from zero current | 0.255 | 0.294 | 0.456 | us | extracted core |
+| Preamplifier phase margin in offset storage | | 102.2 | 102.2 | 104.7 | deg | extracted core |
 | Low decisions to assert BOR | consecutive | | 2 | | | RTL and gates |
 | High decisions to release BOR | consecutive | | 8 | | | RTL and gates |
 
 The model (`baftrip/model.py`) decides clock by clock with its parameters taken from block
 simulations at each corner, and runs 10,000 dies a corner through 1 ms ramps from reset with
-noise drawn for every decision. Its nominal trip is built from block terms alone, and its block
-simulations, in the same CI run, read the extracted divider, preamplifier and latch. All
-10,000 dies trip within 1.060 to 1.100 V at every corner, and 10,000 dies can bound the yield
-from below at 99.97% with 95% confidence.
+noise drawn for every decision. Its nominal trip is built from block terms alone. In the same
+run, its block simulations read the top plates, the noise, the VREF leakage and the rail gain
+from the extracted core, and the preamplifier, latch and clock generator alone as schematics.
+All 10,000 dies trip within 1.060 to 1.100 V at every corner, and 10,000 dies can bound the
+yield from below at 99.97% with 95% confidence.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 | --- | --- | --- | --- | --- | --- | --- |
 | Release, rising ramp 0.90 to 1.20 V in 1 ms | lowest of 10,000 dies | 1.0722 | 1.0746 | 1.0747 | V | model |
-| Release, rising ramp in 1 ms | mean of 10,000 dies | 1.0818 | 1.0826 | 1.0826 | V | model |
-| Assertion, falling ramp 1.20 to 0.90 V in 1 ms | over 10,000 dies | 1.0689 | 1.0794 | 1.0872 | V | model |
-| Falling trip point, mean minus 3 sigma | 10,000 dies | 1.0727 | 1.0742 | 1.0748 | V | model |
-| Falling trip point, mean plus 3 sigma | 10,000 dies | 1.0854 | 1.0859 | 1.0859 | V | model |
+| Release, rising ramp in 1 ms | mean of 10,000 dies | 1.0818 | 1.0826 | 1.0827 | V | model |
+| Assertion, falling ramp 1.20 to 0.90 V in 1 ms | over 10,000 dies | 1.0698 | 1.0795 | 1.0872 | V | model |
+| Falling trip point, mean minus 3 sigma | 10,000 dies | 1.0730 | 1.0745 | 1.0749 | V | model |
+| Falling trip point, mean plus 3 sigma | 10,000 dies | 1.0853 | 1.0858 | 1.0858 | V | model |
 | Dies with the trip point within 1.060 to 1.100 V | 10,000 dies, one-sided 95% bound | 99.97 | | | % | model |
-| Model trip point minus the transistors' | no mismatch | -0.03 | 0.15 | 0.21 | mV | model against blocks extracted |
+| Model trip point minus the transistors' | no mismatch | 0.25 | 0.40 | 0.41 | mV | model against extracted core |
 
 The typical assertion figure on the falling ramp is the mean over the dies at tt, and its
 minimum and maximum are the extremes over every die and corner.
@@ -135,19 +139,29 @@ BOR is released near 1.103 V. The noise figure is an estimate from .noise, becau
 no periodic noise analysis and its devices are silent in a transient run.
 
 The plots below are made by `make datasheet` (`scripts/datasheet_plots.py`) from the run folder
-of the same CI run.
+of the same make signoff run.
 
 ![Trip point histograms](datasheet-trip.png)
 
 ![Decisions against the rail](datasheet-decisions.png)
 
-The drawn core is shown below (divider, preamplifier and latch, from `make pictures`). The
-divider is 7524 um2, the preamplifier 997 um2 and the latch 423 um2. The counter is placed
-and routed by the kit's OpenROAD flow on a 110 x 110 um die.
+The core is drawn as one cell, 40,254 um2, from the kit's PCells by `layout/bor_core.py`, which
+places the six blocks and wires them by fixed paths. Each block's area, from the LVS run of its own
+configuration: divider 6,726 um2, preamplifier 1,109 um2, latch 431 um2, bias 1,261 um2, clock
+generator 1,453 um2 and watchdog 4,195 um2. The counter is placed and routed by the kit's
+OpenROAD flow on a 110 x 110 um die, apart from the core; the macro that joins them is not
+drawn yet. Antenna and density rules were not run on any cell. The pictures are from
+`make pictures`.
+
+![core](layout-core.png)
 
 | Divider | Preamplifier | Latch | Counter |
 | --- | --- | --- | --- |
 | ![divider](layout-divider.png) | ![preamplifier](layout-preamp.png) | ![latch](layout-latch.png) | ![counter](layout-counter.png) |
+
+| Bias | Clock generator | Watchdog |
+| --- | --- | --- |
+| ![bias](layout-bias.png) | ![clock generator](layout-clockgen.png) | ![watchdog](layout-clockwatch.png) |
 
 ## Timing
 
@@ -155,7 +169,7 @@ All phases derive from CLK in the clock generator.
 
 | Time after CLK rises | Event |
 | --- | --- |
-| 0 | STROBE rises and the latch decides on the amplified PH2 step, within 6.6 ns at every corner (the latch's own configuration) |
+| 0 | STROBE rises and the latch decides on the amplified PH2 step, within 6.7 ns at every corner (the latch's own configuration) |
 | td, about 100 ns at tt | STROBE and PH2 fall. PH1 and PH1E rise after a non-overlap gap. The counter samples DEC on this PH1 edge |
 | 500 ns (CLK falls) | PH1E falls (the sampling instant), then PH1 falls and PH2 rises |
 
@@ -196,9 +210,9 @@ only while the clock is lost.
 VREF is sampled onto the Cb banks every clock and sees the same charge whatever the decision,
 so its source impedance adds no decision-dependent error. The reference must settle within PH2
 (about 450 ns) through that impedance. The benches use 10 kohm. At the fast corner and 85 C the
-off switches on VREF leak about 30 nA, which lowers VREF by about 0.3 mV through 10 kohm. The
-trip point follows VREF times Cb/Ca, so it falls by about 0.6 mV, and a stiffer reference
-gives that margin back.
+off switches on VREF leak about 43 nA (the model's DC run of the extracted core), which lowers
+VREF by about 0.43 mV through 10 kohm. The trip point follows VREF times Cb/Ca, so it falls by
+about 0.9 mV, and a stiffer reference gives that margin back.
 
 The rail is the monitor's supply as well as its input, and the divider samples it twice per
 clock. Noise on the rail faster than the clock is not averaged. Decouple the rail at the

@@ -26,12 +26,13 @@ two Metal5 lines in the channel.
 ## Extracted core against its schematic
 
 core.toml runs the bisection of bench/trip_body.inc, nine decisions to a 0.125 mV bracket, on
-the extracted core and on its schematic without mismatch (`signoff run signoff/core.toml` at
-08986d9).
+the extracted core and on its schematic without mismatch, each from a power-up operating point
+(core operating-point note). Figures from `signoff run signoff/core.toml` in `make signoff` at
+14dc40a, which the run at d7c9cbb repeated to the last digit:
 
 | Corner | Extracted (V) | Schematic (V) | Shift (mV) |
 | --- | --- | --- | --- |
-| tt | 1.079678 | 1.080051 | -0.37 |
+| tt | 1.079803 | 1.080055 | -0.25 |
 | ss_cold | 1.079680 | 1.080057 | -0.38 |
 | ff_hot | 1.078923 | 1.079051 | -0.13 |
 
@@ -39,7 +40,8 @@ The shift is a whole number of bracket widths, so each figure holds to about 0.1
 
 ## Top-plate couplings
 
-From the same run's extraction, capacitance only, in fF.
+From the extraction of `signoff run signoff/core.toml` at 08986d9, capacitance only, in fF. The
+extraction of the sign-off at 14dc40a read the same couplings within 0.01 fF.
 
 | From | Other top plate | VSS | Own Cb | Own Ca | Other Cb | Other Ca | Own output | Tail | NBIAS | PH1E, PH1EB | PH1, PH1B, PH2 |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -51,3 +53,14 @@ coupling to PH1, PH1B and PH2, which the left-side clock lines give it through t
 XN does not see. With the swings of the three lines it adds about 0.03 fF to XP's effective Ca,
 about 0.05 mV of trip. The outputs differ more, with 5.59 fF from OUTN to VSS against 4.83 fF
 from OUTP, mostly from the latch's substrate feed on the left.
+
+## Nets with no device
+
+The extraction holds eight nets that carry only capacitors, one beside each rhigh resistor: the
+preamplifier's four loads, the bias's XR and XRD, the clock generator's XRD and the watchdog's
+XR. signoff ties each to ground through 1e15 ohm. Their capacitance to VSS follows the
+resistor's size (136 fF beside the watchdog's 35-leg resistor, 5.5 fF beside a preamplifier
+load), so they appear to be the resistor bodies, whose capacitance to the substrate the kit's
+rhigh model already carries. What they couple to the signals around them is therefore left
+floating; the largest such coupling is 0.47 fF, to OUTP and to OUTN alike. This was read from
+the extracted netlist of the sign-off at 14dc40a and not looked into further.

@@ -56,10 +56,28 @@ if the plates sit more than 0.2 V from their PH1 levels, as a transient fallback
 them. `signoff sim signoff/baftrip.toml noise --corner ss_cold` then gave 0.4975 mV, as before
 the change.
 
-In that PH2 solution the top plates sit 61 mV below their PH1 level at ss_cold. The likely
-cause is the gmin of 1e-11 S that ngspice puts across each junction on the plate, against the
-1 Gohm hold; this was not run with another gmin.
+In that PH2 solution the top plates sat 61 mV below their PH1 level at ss_cold, until they were
+pinned (next section). The likely cause is the gmin of 1e-11 S that ngspice puts across each
+junction on the plate, against the 1 Gohm hold; this was not run with another gmin.
 
 The whole-circuit benches keep the DC solution. Their event-driven counter runs in time beside
 ngspice, and a transient operating point was not tried with it. One step run of the sign-off of
 bf8bdd2 needed the fallback, and it converged.
+
+## The PH2 point with the plates pinned
+
+Once the model's noise deck ran the extracted core as well (model note), the planted 27-unit
+divider fault lost the model bench at ss_cold in the make signoff run of cf36f36: the PH2 DC
+solution failed under dynamic and true gmin stepping and source stepping, and the transient
+fallback stopped with "timestep too small". The same deck with ngspice's default truncation
+factor failed the same way, so the cause is the floating plates and not the time step.
+
+Both noise decks now hold each plate through a 1 Gohm resistor and 1 MH in series. For the PH2
+DC solution the resistor is altered to 1 kohm, which pins the plates at their PH1 levels, and
+the inductor, 63 Gohm at 10 kHz, leaves them floating for .noise and .ac. The fault's deck then
+converged through source stepping, and at the three corners without a fault the decks gave the
+noise held on the plates and the rail gain within 0.1% of the 1 Gohm holds. The preamplifier's
+gain in PH2 came out 1 to 3% lower (6.63 against 6.82 at ff_hot), since the plates no longer
+sit 61 mV or more off their PH1 levels through gmin and leakage across 1 Gohm. Runs: the deck by
+hand in copies of the run folders of cf36f36, and `signoff sim signoff/baftrip.toml noise` at
+each corner on the change.

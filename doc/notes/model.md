@@ -54,12 +54,15 @@ block decks at the corner, from the same header and cells as every other bench, 
 parameters it found to `model_parameters.json` in its run folder. The decks are plain ngspice
 files, `bench/model_*.sp`. Each runs in its own folder under the bench's run folder, where the
 bench writes `model.inputs` with the corner's header, the cells and the deck's `.param` inputs.
-Every block runs with the rail at 1.080 V. No parameter comes from a run of the whole core.
+Every block runs with the rail at 1.080 V. With the core drawn as one cell, the netlist holds
+`bor_core` as its flat extraction and the other blocks as their schematics. The top plates,
+the VREF leakage, the noise and the rail gain therefore come from the extracted core, and the
+preamplifier, latch and clock decks run those blocks alone as schematics.
 
 | Parameter | Deck | Source |
 | --- | --- | --- |
-| Ca, Cb | `model_unit.sp` | The extracted `bor_divider` in `$SIGNOFF_NETLIST`: every cap_cmim unit at the value that an AC run of one unit gives at the corner, plus the extracted couplings. A bank is each top plate's capacitance to its own bottom plate less its coupling to the other side's bottom plate of the same kind. Bottom plates are told apart by their switches (to VDD for Ca, to VREF for Cb), not by name. A coupling to PH1 or PH2B counts as own Ca and one to PH2 or PH1B as the other side's, because those lines swing with the rail between sampling and compare. The extraction shows none today. |
-| CT | `model_noise.sp` | Everything on a top plate in the netlist, with the preamplifier's extracted input wiring and the XP to XN coupling counted twice, plus the gates of the preamplifier, which the netlist does not hold. Their share comes from the AC rail gain of the divider and preamplifier in PH2, which is 2 Ca/CT. |
+| Ca, Cb | `model_unit.sp` | The flat extraction of `bor_core` in `$SIGNOFF_NETLIST` (of `bor_divider` where the core is a schematic): every cap_cmim unit at the value that an AC run of one unit gives at the corner, plus the extracted couplings. A bank is each top plate's capacitance to its own bottom plate less its coupling to the other side's bottom plate of the same kind. Bottom plates are told apart by their switches (to VDD for Ca, to VREF for Cb), not by name. A coupling to PH1 or PH2B counts as own Ca and one to PH2 or PH1B as the other side's, because those lines swing with the rail between sampling and compare. The extraction shows none today. |
+| CT | `model_noise.sp` | Everything on a top plate in the netlist's capacitors, with the XP to XN coupling counted twice, plus the gates of the preamplifier, which are devices and not capacitors of the netlist. Their share comes from the AC rail gain of the extracted core in PH2, which is 2 Ca/CT. |
 | Unit mismatch | | The kit's cap_cmim mismatch line (1% um over the root of the area), read from its library, with the unit's size from the netlist |
 | A | `model_preamp.sp` | Preamplifier with offset storage and a 2 mV differential step around the stored point, biased by `bor_bias`, with CT on each input and the latch as its load |
 | Preamplifier offset, mean | `model_preamp.sp` | The differential voltage stored on the plates at the end of offset storage is -Vos A/(A+1), because each gate sits on its own drain |
@@ -67,8 +70,8 @@ Every block runs with the rail at 1.080 V. No parameter comes from a run of the 
 | Preamplifier offset and injection, sigma | `model_preamp_mc.sp` | 100 copies of the extracted preamplifier in one transient with the kit's MOS and resistor mismatch (seed 11), with NBIAS held at the level of the gain run |
 | Latch offset, mean | `model_latch.sp` | One latch without mismatch bisects its offset over plus and minus 40 mV in ten strobes at the preamplifier's output common mode, to 0.08 mV |
 | Latch offset, sigma | `model_latch_mc.sp` | 40 extracted latches with the kit's mismatch, in ten decks of four (seeds 21 to 30), each bisecting its own offset in eight strobes, to 0.3 mV |
-| VREF leakage | `model_noise.sp` | Operating points of the divider in PH1 and in PH2, with the preamplifier and latch attached, as the current drawn from an ideal 0.500 V reference |
-| kT/C excess, preamplifier noise | `model_noise.sp` | .noise of the divider and preamplifier in PH1 (the noise held on the plates) and in PH2 (the noise at the latch inputs) |
+| VREF leakage | `model_noise.sp` | DC operating points of the extracted core (its probe copy, below) with CLK held high for PH1 and low for PH2, as the current drawn from an ideal 0.500 V reference |
+| kT/C excess, preamplifier noise | `model_noise.sp` | .noise of the extracted core in PH1 (the noise held on the plates) and in PH2 (the noise at the latch inputs) |
 | Latch noise | `model_latch.sp` | .noise of a latch held in integration, read over its integration time (below) |
 | td and the sampling instant | `model_clock.sp` | `bor_clockgen` from the benches' clock, loaded by the divider and a latch |
 
@@ -101,7 +104,8 @@ in the note on the compare-phase noise.
 
 ## Results
 
-The runs below were made on commit f77c19a with
+Superseded in its figures by the next section for the extracted core. The runs below were made
+on commit f77c19a with
 `/usr/bin/time -v signoff sim signoff/baftrip.toml model --corner CORNER --out build/model-CORNER`
 and `signoff sim signoff/baftrip.toml noise --corner CORNER`, two simulations at a time. The
 divider, preamplifier and latch are their capacitance extractions, and the bias, clock generator
@@ -168,6 +172,49 @@ The trip bench gave the same six decisions and 1.0795 V at tt through the shared
 bench the same bisection, 1.0795 V, and an assertion delay of 1.5651 us at tt, as before
 (`signoff sim signoff/baftrip.toml fall --corner tt --samples 0`, 82.5 CPU s), both on f77c19a.
 
+## The model on the extracted core
+
+Once `signoff/baftrip.toml` named only the core's layout, the model's block decks read the
+top plates from the core's flat extraction, but its noise deck ran the divider, preamplifier
+and latch alone as schematics. Those carry no wiring on the preamplifier outputs, so in offset
+storage their bandwidth was wider and they held 0.32 mV on the top plates at ff_hot, against
+0.125 mV on the extracted core. In the make signoff run of 14dc40a the model's noise of one
+decision read 0.65, 0.61 and 0.75 mV at tt, ss_cold and ff_hot, against the noise row's 0.44,
+0.50 and 0.49 mV.
+
+`bench/model_noise.sp` now runs the extracted core through the same probe copy as the noise
+row (`baftrip/core_probe.py`), with CLK held high for PH1 and low for PH2. Its PH1 point comes
+from a power-up, and its PH2 point and both reference currents from DC solutions with the top
+plates pinned (core operating-point note). The power-up's last time point still carries
+capacitor currents into VREF (-174 nA at ss_cold), so the reference current is not read there.
+
+Figures of the make signoff run of d7c9cbb (this machine, 2026-12-23), on the extracted core:
+
+| Figure | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- |
+| `model.release_v`, lowest release of 10,000 rising ramps | 1.0746 V | 1.0747 V | 1.0722 V |
+| Trip point of the nominal die, from block terms | 1.08010 V | 1.08012 V | 1.07920 V |
+| Transistor trip point, extracted core without mismatch | 1.07971 V | 1.07971 V | 1.07895 V |
+| `model.trip_error_mv` | +0.40 mV | +0.41 mV | +0.25 mV |
+| Trip sigma, model | 1.88 mV | 1.73 mV | 2.07 mV |
+| Trip sigma, 40 samples of the extracted core | 1.85 mV | 1.68 mV | 2.19 mV |
+| Noise of one decision at the rail, model | 0.432 mV | 0.468 mV | 0.497 mV |
+| of which held sample, preamplifier, latch | 0.23, 0.32, 0.18 mV | 0.19, 0.26, 0.34 mV | 0.26, 0.39, 0.16 mV |
+| `noise.sigma_mv`, the noise row | 0.433 mV | 0.469 mV | 0.498 mV |
+| Rail gain G | 0.486 | 0.495 | 0.474 |
+| CT, netlist and gates | 1410 + 260 fF | 1516 + 260 fF | 1304 + 267 fF |
+| A, transient on the schematic and AC on the extracted core | 7.22, 7.22 | 7.87, 7.87 | 6.63, 6.63 |
+| Reference current of the off switches | 0.99 nA | below 0.01 pA | 43.2 nA |
+
+The model's noise now meets the noise row within 0.002 mV, since both come from the same
+extraction. Its trip sigma rose by about 0.1 mV against the run of 14dc40a (1.74, 1.61 and
+1.91 mV) and lies within 0.12 mV of the 40 samples at each corner. The nominal trip and its
+agreement with the transistors did not change beyond 0.001 mV. The nominal die's error of
++0.4 mV at tt and ss_cold against +0.15 mV on the blocks extracted one by one (run of f77c19a)
+was not traced to a term: every mean term is below 0.02 mV apart from the leakage, so the
+difference lies in what the extracted core adds between the blocks and the block decks do not
+see.
+
 ## Attempts at the agreement
 
 1. Block terms only, the tt run in the table above: +0.15 mV. No block term was missing, so no
@@ -215,5 +262,8 @@ the model's nominal trip at 1.0392 V (98.0 CPU s). The fault was run at typical 
 - The latch offsets are bisected with each input driven through 1 kohm. The second attempt above
   shows the preamplifier's own output and its kickback change the result by less than a bracket.
 - 100 preamplifier and 40 latch samples give each sigma to about 7% and 11%.
-- The divider is read by its subcircuit's name and ports. Once the core is extracted as one flat
-  cell, the top plates' couplings must be read by their flat names.
+- The top plates are read from the core's flat extraction by their flat names (XP, XN and the
+  bottom-plate nets), and the divider's subcircuit by its name and ports where the core is a
+  schematic.
+- The preamplifier's gain and offsets, the latch's offsets and noise, and td come from those
+  blocks alone as schematics, without the wiring that the core's extraction gives them.

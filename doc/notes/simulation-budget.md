@@ -161,3 +161,92 @@ minutes, so row 16 of the design review stays open. The levers left are the same
 (38 minutes for 120 core runs), the 100 us ramps and the function row, which the specification
 words on transistors at every corner.
 
+
+## The sign-off on the core extracted as one cell
+
+`signoff/baftrip.toml` now simulates the core from its extraction as one cell, with the bias,
+clock generator and watchdog drawn, and the core's benches start from a power-up (core
+operating-point note). The make signoff run of 14dc40a on this machine (8 cores, 2026-12-23)
+took 10,339 s user and 74 s system, **173.6 CPU minutes**, in 25.2 minutes of wall time for
+`signoff run signoff/baftrip.toml`, and ended SIGNOFF PASS. Its reference trip run took 26.4
+CPU s, against 22.2 s in the CI run of 107d17b.
+
+| Bench | CI run of 107d17b | make signoff of 14dc40a |
+| --- | --- | --- |
+| trip | 38 | 55 |
+| ramp | 33 | 41 |
+| function | 17 | 21 |
+| step | 12 | 16 |
+| clock loss | 6 | 7 |
+| fall | 5 | 6 |
+| model | 5 | 6 |
+| supply | 3 | 4 |
+| faults, noise, flow and the rest | about 10 | about 16 |
+| whole sign-off | 129 | 174 |
+
+One trip run at tt (sample 1, alone on one thread) had 9,050 time points, 2,502 of them
+rejected, and 31,314 Newton iterations, 3,825 of them in the 4 us power-up, which costs about
+0.7 CPU s of 24.8 s (a power-up of 1 us gave the same decisions in 23.7 s). The extracted core
+has 171 MOS, as many as the blocks before, and 223 MIM units, each with the kit's 55 mohm
+series resistor and its inner node. Every bench costs 20 to 45% more than in the CI run of
+107d17b, which is more than the 19% of the reference trip run.
+
+## Attempt 4: a truncation factor of 20
+
+Single runs, each alone on one thread, on copies of run folders of 14dc40a:
+
+| Run | trtol 7 | trtol 20 | Figure at 7 and at 20 |
+| --- | --- | --- | --- |
+| trip, tt sample 1, nine decisions | 38.0 s | 30.6 s | the same 0.125 mV bracket |
+| trip, tt sample 1, nine decisions, trtol 50 | 38.0 s | 19.2 s | 0.5 mV lower |
+| step, ss_cold sample 1 (xtrtol) | 20.8 s | 16.0 s | 2.31564 and 2.31566 clocks |
+| supply, tt | 202 s | 153 s | 9.1246 and 9.1271 uA |
+
+reltol 1e-3 instead of 1e-4 cut the same trip run to 9.1 s but moved it by 10 mV, and 3e-4
+cut it to 16.9 s with the same six decisions; neither was taken, since the floating top plates
+hold their charge only as well as Newton's tolerance.
+
+The make signoff run of cf36f36, with `trtol=20` in the options and `set xtrtol=20`, took 7,844 s
+user and 65 s system, **131.8 CPU minutes**, in 20.2 minutes of wall time, with a reference
+trip run of 21.5 CPU s (trip 37, ramp 32, function 18, step 11, clock loss 6, model 5, fall 4
+and supply 3 minutes). It did not sign off:
+
+- Two of the 120 trip runs stalled with "timestep too small, trouble with node vdd" at 1.06 and
+  1.18 us, just after the first CLK rise (ff_hot sample 32 and ss_cold sample 13). The stalls
+  that chgtol 1e-16 had cured at trtol 7 (simulation-settings note) came back.
+- 116 of the other 118 trip runs gave the same bracket as at trtol 7. Samples 14 and 18 at
+  ff_hot fell one bracket lower. Run again with nine decisions, each gave the same bracket at
+  trtol 7, at trtol 1 and at reltol 1e-5, and at trtol 20 a bracket 0.1 to 0.25 mV lower.
+- The 56 whole-circuit runs (step, ramp, function, fall, clock loss, supply) did not stall and
+  met every row, and the model bench met its rows, but its noise deck failed under the 27-unit
+  fault for another cause (core operating-point note).
+
+The truncation factor went back to 7 in both the monitor's and the core's configuration.
+
+## The make signoff run of d7c9cbb
+
+With the truncation factor at 7 again and the model's noise deck on the extracted core, the
+make signoff run of d7c9cbb on this machine took 11,281 s user and 82 s system, **189.4 CPU
+minutes**, in 27.5 minutes of wall time, and ended SIGNOFF PASS. Its reference trip run took
+29.6 CPU s, 12% more than the 26.4 s of the run of 14dc40a on the same machine earlier that
+day, and every bench took about that much longer (trip 54, ramp 50, function 25, step 15,
+clock loss 8, fall 7, model 7, supply 4 minutes). Scaled by the reference trip run, the work is
+the same as in the run of 14dc40a, about 170 CPU minutes at a reference of 26.4 s.
+
+## State
+
+The budget of 150 CPU minutes is missed by about 15% on this machine, and by more on a slower
+one. Four attempts are recorded above (a charge tolerance of 1e-15 C, a truncation factor of
+20 with it, a 5 ns step in every bench, and a truncation factor of 20 alone), and each either
+stalled runs or moved trip points. The best figure that signed off is the 173.6 CPU minutes of
+14dc40a; the 131.8 of cf36f36 did not sign off. The item stays open in `signoff/pending` and in
+row 16 of the design review. Levers not tried:
+
+- A truncation factor of 20 for the whole-circuit benches alone, which saved about 20 minutes
+  in the run of cf36f36 without a stall in 56 runs. That is too few runs to show a stall rate
+  below the trip row's 2 in 120, and it would leave about 155 minutes.
+- A bisection of five decisions over the specification's window of 1.060 to 1.100 V, a bracket
+  of 1.25 mV instead of 1 mV, about 9 minutes less.
+- The 100 us ramps are the largest single cost after the trip row (three runs of 13 to 15
+  minutes), because the specification words the ramp row on transistors and the kit-cell
+  counter doubles the cost of each clock.
