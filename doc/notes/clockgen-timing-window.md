@@ -28,6 +28,17 @@ coefficient is -2300 ppm/K in the kit's model, about +15% at -40 C and -13% at 8
 it needs a delay whose corners partly cancel, for example rhigh in series with a resistor of
 positive temperature coefficient.
 
+A candidate, run on the schematic only: rppd in place of rhigh. The kit gives rppd 234 to
+286 ohm per square over its corners (plus and minus 10%, against 1020 to 1700 for rhigh) and
+170 ppm/K. With XRD as one straight rppd of 888 um at 0.5 um and the same 14 by 14 um MIM,
+`signoff sim signoff/clockgen.toml clockgen --corner CORNER --schematic -j 1` on a copy of
+91e8d66 gave td of 92.6, 123.9 and 75.4 ns at tt, ss_cold and ff_hot, a spread of 1.64 to 1,
+with the gaps unchanged (7.66, 16.67 and 6.29 ns). rppd has a fifth of rhigh's sheet resistance,
+so the same td needs about five times the resistor's length or the MIM's area: 12 legs of
+about 30 um with a MIM of about 22 by 22 um, for example. That no longer fits beside the delay
+units in the clock generator's north strip, so the block needs a new floorplan there, and the
+core's top row follows it. It is not drawn yet, and td at ss_cold stays in `signoff/pending`.
+
 ## Gaps (met)
 
 Each gap runs from the fall of one phase to the rise of the other, through the NOR, the delay
