@@ -33,6 +33,8 @@ ISLAND_Y = 6.88
 MIM_Y = 8.0
 RESISTOR = (2.0, 7.4)
 HOLD_CAP_X = 10.5
+# The hold capacitor runs north past the delay units, beside the rppd resistor's 33 um legs.
+HOLD_CAP_HEIGHT = 35.0
 DELAY_UNIT = 8.0
 DELAY_GAP = 1.2
 SOUTH = -3.5
@@ -220,9 +222,9 @@ def draw_clockgen(layout):
 
     # td resistor and hold capacitor
     resistor_x, resistor_y = RESISTOR
-    place(cell, "rhigh", {"w": "0.5u", "l": "13.55u", "b": "11"},
+    place(cell, "rppd", {"w": "0.5u", "l": "33u", "b": "11"},
           db.DTrans(resistor_x, resistor_y))
-    place(cell, "cmim", {"w": "14u", "l": "14u"}, db.DTrans(HOLD_CAP_X, MIM_Y))
+    place(cell, "cmim", {"w": "14u", "l": f"{HOLD_CAP_HEIGHT}u"}, db.DTrans(HOLD_CAP_X, MIM_Y))
 
     # Delay capacitors, PH1 half west of the axis and PH2 half east of it
     # The upper unit's island sits between the rows, with its TopMetal1 strip kept 1.64 um
@@ -250,7 +252,7 @@ def draw_clockgen(layout):
     cut_bottom, cut_top = upper_island_y - 0.52, upper_island_y + 0.52
     cuts = sorted(islands[net] for net in ("P1D2", "P2D2"))
     rect(cell, "Metal5", plate_left, MIM_Y - 0.6, plate_right, cut_bottom)
-    rect(cell, "Metal5", plate_left, cut_bottom, delay_west - 0.6, MIM_Y + 14.6)
+    rect(cell, "Metal5", plate_left, cut_bottom, delay_west - 0.6, MIM_Y + HOLD_CAP_HEIGHT + 0.6)
     edges = [delay_west - 0.6] + [edge for x in cuts for edge in (x - 0.52, x + 0.52)] + [plate_right]
     for left, right in zip(edges[::2], edges[1::2]):
         rect(cell, "Metal5", left, cut_bottom, right, plate_top)
@@ -293,7 +295,7 @@ def draw_clockgen(layout):
     north("CK", ck_end[0], ck_end[1])
 
     # Ports
-    north_edge = max(MIM_Y + 14.6, plate_top)
+    north_edge = max(MIM_Y + HOLD_CAP_HEIGHT + 0.6, plate_top)
     clk_x = nets["CLK"][0][0]
     north("CLK", clk_x, north_edge - 0.145)
     label(cell, "Metal3", "CLK", clk_x, north_edge - 0.1, 0.2)

@@ -26,13 +26,14 @@ XIN2 CKB0 CK VDD VSS bor_clockgen_inv wn=1u wp=2u
 XIN3 CK CKB VDD VSS bor_clockgen_inv
 
 * Latch resolve delay td
-* An RC from CK sets td near 100 ns. rhigh and MIM move by +-25% and +-10% over corners, far less
-* than any current-starved delay would. The NMOS clears the ramp as soon as CLK falls.
-* XRD is drawn as 12 legs of 13.55 um and carries the PCell's own l and b, which the model
-* counts as 170.05 um with the bends. LVS measures a bent resistor along its centre line, so a
-* straight l=170u would not match the drawn one.
-XRD CK DRAMP VSS rhigh w=0.5u l=13.55u b=11
-XCD DRAMP VSS cap_cmim w=14u l=14u
+* An RC from CK sets td near 100 ns. rppd moves by +-10% over its corners and by 170 ppm/K, and
+* the MIM by +-10%, far less than any current-starved delay would. rhigh (+-25% and -2300 ppm/K)
+* spread td 3.0 to 1 over the corners against the window's 2.67 (clock generator timing note).
+* XRD is drawn as 12 legs of 33 um and carries the PCell's own l and b, which LVS measures along
+* the centre line of the bends, so a straight l would not match the drawn one. rppd has a fifth
+* of rhigh's sheet resistance, so XCD is 14 by 35 um to keep td.
+XRD CK DRAMP VSS rppd w=0.5u l=33u b=11
+XCD DRAMP VSS cap_cmim w=14u l=35u
 XMCLR DRAMP CKB VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * Long channel limits the crowbar current while the ramp crosses the threshold.
 XTH1 DRAMP DSLOW VDD VSS bor_clockgen_inv wn=0.3u wp=0.6u l=1u
