@@ -173,9 +173,9 @@ and 35 come from the first full sign-offs on the core extracted as one cell.
        machine can be scaled to another's, and the simulation-budget note records the ratio.
        With the core extracted as one cell the budget is missed on this machine too: the make
        signoff runs of 14dc40a and d7c9cbb took 173.6 and 189.4 CPU minutes beside reference
-       trip runs of 26.4 and 29.6 CPU s. A truncation factor of 20 brought it to 131.8 but
-       stalled 2 of 120 trip runs, the fourth recorded attempt. The item is listed in
-       ``signoff/pending``.
+       trip runs of 26.4 and 29.6 CPU s, and the CI run of 72d9344 157.8 beside 26.1 s. A
+       truncation factor of 20 brought it to 131.8 but stalled 2 of 120 trip runs, the fourth
+       recorded attempt. The item is listed in ``signoff/pending``.
      - The CPU table that CI prints (``scripts/cpu_summary.py``) and the simulation-budget
        note.
    * - 17

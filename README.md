@@ -48,9 +48,9 @@ The watchdog needs no bias current, so a clock that stops at power-up keeps BOR 
 
 ## Results
 
-All figures below come from the `make signoff` run of commit d7c9cbb on this machine
-(2026-12-23, 8 cores), which ended SIGNOFF PASS in the monitor's configuration and in every
-block and core configuration but the clock generator's, whose td row is open (see Layout).
+All figures below come from the CI run of commit 72d9344 in a fresh clone on this machine
+(`bash .ci/run` with an empty HOME, 2026-12-23, 8 cores), which ended SIGNOFF PASS in the
+monitor's configuration and in every block and core configuration.
 Mismatch rows use 40 fixed-seed samples at each listed corner. The other rows, and the block
 rows in the next section, run without mismatch.
 
@@ -68,14 +68,14 @@ it is extracted; the core in those rows is its extraction.
 
 | Row | Limit | Figure | Worst corner | View |
 | --- | --- | --- | --- | --- |
-| trip_spread, falling trip at 3 sigma | 1.060 to 1.100 V | 1.0727 to 1.0858 V | ff_hot | extracted core, no counter |
-| trip_spread_stretch | 1.070 to 1.090 V | 1.0727 to 1.0858 V, met | ff_hot | extracted core, no counter |
-| step_assert, 1.20 V to 0.90 V, 40 samples | at most 3 clocks | 2.311 to 2.323 clocks | ss_cold | extracted core, counter as RTL |
-| ramp_release, 100 us ramps | at least 1.05 V | 1.1026 V | ff_hot | extracted core, counter as cells |
+| trip_spread, falling trip at 3 sigma | 1.060 to 1.100 V | 1.0727 to 1.0857 V | ff_hot | extracted core, no counter |
+| trip_spread_stretch | 1.070 to 1.090 V | 1.0727 to 1.0857 V, met | ff_hot | extracted core, no counter |
+| step_assert, 1.20 V to 0.90 V, 40 samples | at most 3 clocks | 2.257 to 2.264 clocks | ss_cold | extracted core, counter as RTL |
+| ramp_release, 100 us ramps | at least 1.05 V | 1.1027 V | ff_hot | extracted core, counter as cells |
 | ramp_release, 10 us ramps | at least 1.05 V | 1.1999 V | ff_hot | extracted core, counter as cells |
 | model_ramp_release, 1 ms ramps | at least 1.05 V | 1.0722 V | ff_hot | model |
-| fall_delay at 15 mV/us, from the run's own static trip | at most 4 us | 1.659 us | ss_cold | extracted core, counter as RTL |
-| supply_current | at most 10 uA | 9.12 uA | tt | extracted core, counter as cells |
+| fall_delay at 15 mV/us, from the run's own static trip | at most 4 us | 1.604 us | ss_cold | extracted core, counter as RTL |
+| supply_current | at most 10 uA | 9.64 uA | tt | extracted core, counter as cells |
 | model_agreement, model minus transistors | within 3 mV | +0.40 mV | tt | model against extracted core |
 | function_tt, function | 0 wrong states | 0 | every corner | extracted core, counter as cells |
 | autozero_phase_margin | at least 60 deg | 102.2 deg | tt | extracted core |
@@ -87,12 +87,12 @@ it is extracted; the core in those rows is its extraction.
 | clock_loss_release (project row) | 0 errors | 0 | every corner | extracted core, counter as RTL |
 
 The step row is worded on the schematic; it runs on the extracted core, the stricter case. The
-trip point averages 1.0801 V at tt, 1.0801 V at ss_cold and 1.0793 V at ff_hot, with a sigma of
-1.85, 1.68 and 2.19 mV. It is found by bisection of a held rail to a 1 mV bracket; the samples
+trip point averages 1.0800 V at tt, 1.0801 V at ss_cold and 1.0792 V at ff_hot, with a sigma of
+1.87, 1.69 and 2.17 mV. It is found by bisection of a held rail to a 1 mV bracket; the samples
 lie between 1.0745 and 1.0835 V at tt and ss_cold and between 1.0725 and 1.0835 V at ff_hot. On
 the blocks extracted one by one and joined by ideal nodes (CI run of 107d17b) the means were
 1.0795, 1.0793 and 1.0785 V with sigmas of 2.11, 1.79 and 2.35 mV. The core's own row puts the
-extracted core 0.13 to 0.38 mV below its schematic without mismatch (see Layout).
+extracted core 0.13 to 0.25 mV below its schematic without mismatch (see Layout).
 
 The step bench starts with the counter released and steps at 1.905 us, the worst phase of a
 sweep over one clock at ss_cold (see the step-phase note). The kit-cell counter from reset gave
@@ -102,7 +102,8 @@ core). The 100 us ramps release while the rail is still rising, so they show the
 counter leaving reset and releasing on a ramp at every corner. The 10 us ramps release after
 the ramp has reached 1.20 V. The fall bench times its delay from the static trip point that the
 same run finds first. The supply current rose from 8.50 uA on the blocks extracted one by one to
-9.12 uA on the extracted core.
+9.12 uA on the extracted core (make signoff run of d7c9cbb), and to 9.64 uA once the clock
+generator's td capacitor grew from 14 by 14 to 14 by 35 um, which it charges every clock.
 
 With CLK stopped low and then high while the rail falls to 0.90 V, BOR asserts 2.66, 4.83 and
 8.54 us after the last edge at ff_hot, tt and ss_cold, and after each restart it is released on
@@ -130,13 +131,13 @@ the run named above.
 | Trip point without mismatch | tt | 1.08010 V | 1.07971 V (bisection, 0.19 mV bracket) |
 | Trip point without mismatch | ss_cold | 1.08012 V | 1.07971 V |
 | Trip point without mismatch | ff_hot | 1.07920 V | 1.07895 V |
-| Trip sigma | tt, ss_cold, ff_hot | 1.88, 1.73, 2.07 mV | 1.85, 1.68, 2.19 mV (40 samples) |
-| Trip at minus and plus 3 sigma | ff_hot | 1.0730 to 1.0854 V | 1.0727 to 1.0858 V |
-| Lowest release, rising ramp | ff_hot | 1.0722 V on 1 ms ramps | 1.1026 V on 100 us ramps |
+| Trip sigma | tt, ss_cold, ff_hot | 1.88, 1.73, 2.07 mV | 1.87, 1.69, 2.17 mV (40 samples) |
+| Trip at minus and plus 3 sigma | ff_hot | 1.0730 to 1.0854 V | 1.0727 to 1.0857 V |
+| Lowest release, rising ramp | ff_hot | 1.0722 V on 1 ms ramps | 1.1027 V on 100 us ramps |
 | Noise at the rail | ff_hot | 0.497 mV (storage 0.26, preamplifier 0.39, latch 0.16) | 0.498 mV, the noise row's estimate |
 
 The model's nominal trip lies 0.40 mV above the core's bisection at tt, the locked agreement
-row, and within 0.41 mV at the other corners. Its sigma is within 0.12 mV of the 40 samples' at
+row, and within 0.41 mV at the other corners. Its sigma is within 0.10 mV of the 40 samples' at
 each corner, which is within the spread of a 40-sample estimate. Its noise terms come from the
 same extraction as the noise row and agree with it within 0.002 mV. Its lowest release over
 10,000 dies on a 1 ms ramp lies 22 mV or more above the specification's 1.05 V. On the 100 us
@@ -150,8 +151,7 @@ The counter goes through the kit's stock OpenROAD flow (`make flow`) on a 110 x 
 the flow's own reports give no violation and the slacks above (see the counter-flow note). The
 datasheet (`doc/datasheet.md`) gives the figures for integration, with its plots.
 
-`signoff/pending` holds one row that signoff judges, the clock generator's td at ss_cold, which
-no row of the monitor depends on. Its other rows are the project's own: the noise estimate's
+`signoff/pending` holds no row that signoff judges. Its rows are the project's own: the noise estimate's
 latch term on latch schematics, fill kept off the top plates (a fault of the tool), the CPU
 budget of the sign-off (see Simulation cost), and the parts of the plan not built yet (the
 macro with its views, and the selectable threshold with its fault). The design review keeps
@@ -181,15 +181,16 @@ cell of its row:
 | bor_preamp | 1109 um2 | preamp_gain, at least 6 | 7.47, 7.62, 6.76 |
 | bor_latch | 431 um2 | latch_decision, at most 40 ns | 2.47, 6.68, 2.04 ns |
 | bor_bias | 1261 um2 | bias_startup_block, at most 5 us | 0.440, 0.517, 0.360 us |
-| bor_clockgen | 1453 um2 | clockgen_td, 60 to 160 ns | 104.4, **184.3**, 61.4 ns, missed at ss_cold |
-| bor_clockgen | | clockgen_gap, at least 5 ns; clockgen_gap_max, at most 20 ns | 8.09, 17.60, 6.66 ns; largest 17.80 ns |
+| bor_clockgen | 2188 um2 | clockgen_td, 60 to 160 ns | 93.9, 128.3, 75.3 ns |
+| bor_clockgen | | clockgen_gap, at least 5 ns; clockgen_gap_max, at most 20 ns | 8.09, 17.60, 6.66 ns; largest 17.82 ns |
 | bor_clockwatch | 4195 um2 | clock_timeout_min and _max, 2.5 to 10 us | 2.927 to 8.760 us over both rails |
 | bor_clockwatch | | clock_recovery, at most 30 ns; clock_false_fires, 0 | 7.39 ns; 0 |
-| bor_core | 40,254 um2 | core_trip, extracted minus schematic trip, within 2 mV | -0.25, -0.38, -0.13 mV |
+| bor_core | 40,254 um2 | core_trip, extracted minus schematic trip, within 2 mV | -0.25, -0.25, -0.13 mV |
 
-The clock generator's td misses its window at ss_cold, where the RC of its rhigh resistor and
-MIM capacitor is 3.0 times its ff_hot value against the window's 2.67 (clock generator timing
-note). The row stays in `signoff/pending`; every row of the monitor holds with it.
+The clock generator's td comes from an rppd resistor into a MIM capacitor. With rhigh it spread
+3.0 to 1 over the corners against the window's 2.67 and missed at ss_cold. rppd's corners are
+plus and minus 10% with almost no temperature coefficient, and td now spreads 1.71 to 1 (clock
+generator timing note).
 
 The divider's 158 units form alternating XP and XN rows inside a ring of dummies at the array
 pitch, both of whose plates sit on VSS. Every XN unit is the point reflection of an XP unit
@@ -286,18 +287,18 @@ PDK come with the machine image.
 
 ## Simulation cost
 
-The `make signoff` run of d7c9cbb spent 189.4 CPU minutes (11,281 s user and 82 s system from
+The CI run of 72d9344 spent 157.8 CPU minutes (9,403 s user and 65 s system from
 `/usr/bin/time -v`) in `signoff run signoff/baftrip.toml`, faults, the model and the counter's
-flow included, and took 27.5 minutes of wall time on 8 cores. Its reference trip run at typical
-took 29.6 CPU s. The seven block and core configurations took 7.0 CPU minutes together, the core's
-3.9 of them. The limit is 150 CPU minutes, so that a CI machine with two cores finishes within its
-120 minutes, and it is missed: the item stands in `signoff/pending`. The run of 14dc40a on the
-same machine earlier that day did the same work in 173.6 CPU minutes beside a reference trip run
-of 26.4 s, so the machine itself varied by about 12% within the day. CI prints these figures at
-the end of `make test`, beside the reference trip run, so that a run on another machine can be
-scaled.
+flow included, and took 23.1 minutes of wall time on 8 cores. Its reference trip run at typical
+took 26.1 CPU s. The seven block and core configurations took 6.7 CPU minutes together, the
+core's 3.6 of them. The limit is 150 CPU minutes, so that a CI machine with two cores finishes
+within its 120 minutes, and it is missed by 5%: the item stands in `signoff/pending`. The
+make signoff runs of 14dc40a and d7c9cbb on the same machine earlier that day took 173.6 and
+189.4 CPU minutes beside reference trip runs of 26.4 and 29.6 s, so the machine itself varied
+by about 12% within the day. CI prints these figures at the end of `make test`, beside the reference trip run, so that a run on
+another machine can be scaled.
 
-| Bench | Runs | CPU minutes | Counter |
+| Bench | Runs | CPU minutes (run of d7c9cbb) | Counter |
 | --- | --- | --- | --- |
 | trip (extracted core alone) | 120 | 54 | none |
 | ramp, 100 us | 3 | 41 | cells |
@@ -311,9 +312,10 @@ scaled.
 | faults, noise, stability, startup, flow, rtl | 18 | about 18 | |
 
 The CPU minutes of each bench are the summed wall times of its runs, one ngspice thread each,
-with eight running at once. Against the CI run of 107d17b (129 CPU minutes, reference trip run
-22.2 s), the extracted core made every bench 20 to 45% dearer in the run of 14dc40a, the trip
-row most. A truncation factor of 20 brought the run of cf36f36 to 131.8 CPU minutes, but 2 of
-its 120 trip runs stalled, so it was not kept. The simulation-budget note records the four
-attempts, the split of each run and the levers not yet tried, and row 16 of the design review
-keeps the item open.
+with eight running at once, in the make signoff run of d7c9cbb; the CI run's split was not
+summed. Against the CI run of 107d17b (129 CPU minutes, reference trip run 22.2 s), the
+extracted core made every bench 20 to 45% dearer in the run of 14dc40a, the trip row most. A
+truncation factor of 20 brought the run of cf36f36 to 131.8 CPU minutes, but 2 of its 120 trip
+runs stalled, so it was not kept. The simulation-budget note records the four attempts, the
+split of each run and the levers not yet tried, and row 16 of the design review keeps the item
+open.

@@ -2,7 +2,7 @@
 
 Baftrip watches the 1.2 V core rail of a chip on IHP SG13G2 and asserts BOR while the rail is
 below 1.080 V. It runs from the rail it watches, from 0.90 V to 1.32 V and from -40 C to 85 C,
-needs no trim, and draws about 9.1 uA. The trip point is set by a ratio of capacitors and a 0.500 V
+needs no trim, and draws about 9.6 uA. The trip point is set by a ratio of capacitors and a 0.500 V
 reference, so it does not move with the unit capacitance, the process or the temperature.
 
 Once per clock a capacitive divider weighs the rail against the reference, a preamplifier with
@@ -76,8 +76,8 @@ rail through 1 ohm. Larger source impedances or loads were not simulated.
 
 ## Electrical characteristics
 
-Every figure below comes from the `make signoff` run of commit d7c9cbb on this machine
-(2026-12-23), which ended SIGNOFF PASS in the monitor's configuration. The source column names
+Every figure below comes from the CI run of commit 72d9344 (`bash .ci/run` in a fresh clone on
+this machine, 2026-12-23), which ended SIGNOFF PASS in every configuration. The source column names
 what ran. "Extracted core" means `bor_core` from the capacitance extraction of its layout as one
 cell, the six analog blocks with their wiring and the wiring between them. The counter runs as
 the kit's cell netlists ("cells") or as its RTL in ngspice's event-driven simulator behind kit
@@ -92,18 +92,18 @@ maximum are taken over the three corners below, typical is the tt figure.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 | --- | --- | --- | --- | --- | --- | --- |
-| Falling trip point, mean | 40 samples a corner | 1.0793 | 1.0801 | 1.0801 | V | extracted core |
-| Falling trip point, sigma | 40 samples a corner | 1.68 | 1.85 | 2.19 | mV | extracted core |
-| Falling trip point, mean minus 3 sigma | 40 samples a corner | 1.0727 | 1.0745 | 1.0751 | V | extracted core |
-| Falling trip point, mean plus 3 sigma | 40 samples a corner | 1.0851 | 1.0856 | 1.0858 | V | extracted core |
-| Release, rising ramp 0.90 to 1.20 V in 100 us | starting in reset | 1.1026 | 1.1028 | 1.1030 | V | extracted core, cells |
+| Falling trip point, mean | 40 samples a corner | 1.0792 | 1.0800 | 1.0801 | V | extracted core |
+| Falling trip point, sigma | 40 samples a corner | 1.69 | 1.87 | 2.17 | mV | extracted core |
+| Falling trip point, mean minus 3 sigma | 40 samples a corner | 1.0727 | 1.0744 | 1.0750 | V | extracted core |
+| Falling trip point, mean plus 3 sigma | 40 samples a corner | 1.0852 | 1.0856 | 1.0857 | V | extracted core |
+| Release, rising ramp 0.90 to 1.20 V in 100 us | starting in reset | 1.1027 | 1.1028 | 1.1029 | V | extracted core, cells |
 | Release, rising ramp 0.90 to 1.20 V in 10 us | starting in reset | 1.1999 | 1.1999 | 1.1999 | V | extracted core, cells |
-| Assertion after a step from 1.20 to 0.90 V | ss_cold, 40 samples, worst phase | 2.311 | | 2.323 | clocks | extracted core, RTL |
-| Assertion delay, rail falling at 15 mV/us | from the crossing of the static trip point | 1.469 | 1.584 | 1.659 | us | extracted core, RTL |
+| Assertion after a step from 1.20 to 0.90 V | ss_cold, 40 samples, worst phase | 2.257 | | 2.264 | clocks | extracted core, RTL |
+| Assertion delay, rail falling at 15 mV/us | from the crossing of the static trip point | 1.483 | 1.573 | 1.604 | us | extracted core, RTL |
 | Assertion after CLK stops, rail falling to 0.90 V | from the last CLK edge, stopped low or high | 2.66 | 4.83 | 8.54 | us | extracted core, RTL |
 | Watchdog timeout | CLK stopped high, low or at half the rail, rail 0.90 and 1.32 V | 2.93 | | 8.76 | us | extracted watchdog |
 | Watchdog recovery | from the first CLK edge after a stop | | | 7.4 | ns | extracted watchdog |
-| Supply current, BOR released | tt only | | 9.12 | | uA | extracted core, cells |
+| Supply current, BOR released | tt only | | 9.64 | | uA | extracted core, cells |
 | Rail-referred noise sigma | estimate from .noise | 0.433 | 0.433 | 0.498 | mV | extracted core, latch term on latch schematics |
 | Bias start-up, to within 5% | from zero current | 0.255 | 0.294 | 0.456 | us | extracted core |
 | Preamplifier phase margin in offset storage | | 102.2 | 102.2 | 104.7 | deg | extracted core |
@@ -139,7 +139,7 @@ BOR is released near 1.103 V. The noise figure is an estimate from .noise, becau
 no periodic noise analysis and its devices are silent in a transient run.
 
 The plots below are made by `make datasheet` (`scripts/datasheet_plots.py`) from the run folder
-of the same make signoff run.
+of the same CI run.
 
 ![Trip point histograms](datasheet-trip.png)
 
@@ -148,7 +148,7 @@ of the same make signoff run.
 The core is drawn as one cell, 40,254 um2, from the kit's PCells by `layout/bor_core.py`, which
 places the six blocks and wires them by fixed paths. Each block's area, from the LVS run of its own
 configuration: divider 6,726 um2, preamplifier 1,109 um2, latch 431 um2, bias 1,261 um2, clock
-generator 1,453 um2 and watchdog 4,195 um2. The counter is placed and routed by the kit's
+generator 2,188 um2 and watchdog 4,195 um2. The counter is placed and routed by the kit's
 OpenROAD flow on a 110 x 110 um die, apart from the core; the macro that joins them is not
 drawn yet. Antenna and density rules were not run on any cell. The pictures are from
 `make pictures`.
@@ -170,13 +170,13 @@ All phases derive from CLK in the clock generator.
 | Time after CLK rises | Event |
 | --- | --- |
 | 0 | STROBE rises and the latch decides on the amplified PH2 step, within 6.7 ns at every corner (the latch's own configuration) |
-| td, about 100 ns at tt | STROBE and PH2 fall. PH1 and PH1E rise after a non-overlap gap. The counter samples DEC on this PH1 edge |
+| td, about 94 ns at tt (75 to 128 ns over the corners) | STROBE and PH2 fall. PH1 and PH1E rise after a non-overlap gap. The counter samples DEC on this PH1 edge |
 | 500 ns (CLK falls) | PH1E falls (the sampling instant), then PH1 falls and PH2 rises |
 
 A decision weighs the mean of the rail at the sampling instant and at the next strobe, and the
 counter acts on it at td after that strobe. A rail step that the next strobe still weighs high
 is first seen a clock later, and BOR asserts on the second low decision. At the worst phase,
-found by a sweep over one clock at ss_cold, BOR asserts 2.29 clocks after a step from 1.20 to
+found by a sweep over one clock at ss_cold, BOR asserts 2.26 clocks after a step from 1.20 to
 0.90 V. The plot below shows a 0.4 us glitch to 0.90 V that
 spans one sampling instant: it gives exactly one low decision, and BOR stays released.
 

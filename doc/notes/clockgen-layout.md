@@ -1,8 +1,10 @@
 # Clock generator layout
 
 The clock generator is drawn by `layout/bor_clockgen.py` as one row of gates with the td
-resistor and the MIM capacitors above it. The cell is 46.46 by 31.27 um (1452.8 um2) with its
-origin at the south-west corner.
+resistor and the MIM capacitors above it. The cell is 46.46 by 47.10 um (2188.3 um2) with its
+origin at the south-west corner. It was 31.27 um tall (1452.8 um2) until XRD became rppd and
+XCD grew to 14 by 35 um (clock generator timing note); XRD and XCD now run north past the
+delay units, and nothing else moved.
 
 Each gate is one column, or two for a NOR or NAND, with its PMOS below and its NMOS above a
 routing channel of five Metal2 tracks. The VDD rail runs along the south edge over the n-well
@@ -14,7 +16,8 @@ every output down to the south edge and CLK in from the north edge.
 From west to east the row holds the input buffer, XMCLR and the td threshold chain, the strobe
 gates and XE1 and XE2 for PH1E. The two non-overlap halves follow, XNR1 at the outer end of the
 PH1 half and XB1C next to the axis, so the four phase outputs leave the cell side by side in
-the middle of the south edge. North of the VSS rail, XRD stands beside XCD, and the four delay
+the middle of the south edge. North of the VSS rail, XRD (rppd, 12 legs of 33 um) stands beside
+XCD (14 by 35 um), and the four delay
 units of 8 by 8 um stand east of XCD in two rows of two, centred on the axis. Each half has its
 own column, with XC1A (P1D1) in the lower row and XC1B (P1D2) above it, and XC2A and XC2B are
 the mirror image. All the MIM bottom plates are one Metal5 plate on VSS, tied to the rail on
@@ -32,7 +35,7 @@ from the upper unit of the PH1 column.
 
 | Port | Layer | Centre (x, y) um | Edge |
 | --- | --- | --- | --- |
-| CLK | Metal3 | 1.05, 31.17 | north |
+| CLK | Metal3 | 1.05, 47.00 | north |
 | STROBE | Metal3 | 18.42, 0.10 | south |
 | PH1EB | Metal3 | 20.88, 0.10 | south |
 | PH1E | Metal3 | 22.11, 0.10 | south |
@@ -43,7 +46,7 @@ from the upper unit of the PH1 column.
 | VDD | Metal1 rail, y 0.40 to 1.00 | 0.30, 0.70 | west and east |
 | VSS | Metal1 rail, y 8.70 to 9.30 | 0.30, 9.00 | west and east |
 
-Only CLK moved when the delay units grew, because the north edge moved up. Metal4 is free over
+Only CLK moved when the delay units grew and again when XCD grew, because the north edge moved up. Metal4 is free over
 the block except for eight via pads of 0.39 um, where the MIM plates come down to Metal3. Six of
 them lie in the band from y = 10.19 to 11.40 um between x = 12.7 and 41.4 um, and the upper
 units' two lie at y = 21.36 to 21.75 um, x = 31.5 to 39.3 um. The core's Metal4 lines must

@@ -1,10 +1,12 @@
 # Clock generator outside its timing window
 
+Fixed in commit 72d9344: td now comes from rppd instead of rhigh (section "The fix" below), and
+`signoff/clockgen.toml` signs off. The table and the section on td record the failure.
+
 The clock generator's own rows in `signoff/clockgen.toml` hold td between 60 and 160 ns and
 both non-overlap gaps between 5 and 20 ns. The gaps are met on both views since the delay units
-grew to 8 by 8 um. td still misses at ss_cold, and the rows keep their bounds, so the
-configuration fails on td until a change is decided. The figures below are from commit
-97e7663, extracted by `signoff run -j 1 signoff/clockgen.toml` and on the schematic by
+grew to 8 by 8 um. td missed at ss_cold with rhigh. The figures below are from commit 97e7663,
+extracted by `signoff run -j 1 signoff/clockgen.toml` and on the schematic by
 `signoff sim signoff/clockgen.toml clockgen --corner CORNER --schematic -j 1`.
 
 | Row | tt | ss_cold | ff_hot |
@@ -28,16 +30,30 @@ coefficient is -2300 ppm/K in the kit's model, about +15% at -40 C and -13% at 8
 it needs a delay whose corners partly cancel, for example rhigh in series with a resistor of
 positive temperature coefficient.
 
-A candidate, run on the schematic only: rppd in place of rhigh. The kit gives rppd 234 to
-286 ohm per square over its corners (plus and minus 10%, against 1020 to 1700 for rhigh) and
-170 ppm/K. With XRD as one straight rppd of 888 um at 0.5 um and the same 14 by 14 um MIM,
-`signoff sim signoff/clockgen.toml clockgen --corner CORNER --schematic -j 1` on a copy of
-91e8d66 gave td of 92.6, 123.9 and 75.4 ns at tt, ss_cold and ff_hot, a spread of 1.64 to 1,
-with the gaps unchanged (7.66, 16.67 and 6.29 ns). rppd has a fifth of rhigh's sheet resistance,
-so the same td needs about five times the resistor's length or the MIM's area: 12 legs of
-about 30 um with a MIM of about 22 by 22 um, for example. That no longer fits beside the delay
-units in the clock generator's north strip, so the block needs a new floorplan there, and the
-core's top row follows it. It is not drawn yet, and td at ss_cold stays in `signoff/pending`.
+## The fix
+
+rppd has 234 to 286 ohm per square over the kit's corners (plus and minus 10%, against 1020 to
+1700 for rhigh) and 170 ppm/K. A first try on the schematic, XRD as one straight rppd of 888 um
+with the 14 by 14 um MIM on a copy of 91e8d66, gave 92.6, 123.9 and 75.4 ns at tt, ss_cold and
+ff_hot, a spread of 1.64 to 1. rppd has a fifth of rhigh's sheet resistance, so the drawn delay
+takes both a longer resistor and a larger MIM: XRD is 12 legs of 33 um (`rppd w=0.5u l=33u
+b=11`) and XCD 14 by 35 um, both running north past the delay units (clock generator layout
+note). The block grew from 1452.8 to 2188.3 um2 and the core did not grow, since the watchdog
+beside it is taller.
+
+| Row, commit 72d9344 | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- |
+| clockgen_td, schematic | 92.35 ns | 125.38 ns | 74.02 ns |
+| clockgen_td, extracted | 93.90 ns | 128.34 ns | 75.26 ns |
+| clockgen_gap, extracted | 8.09 ns | 17.60 ns | 6.66 ns |
+| clockgen_gap_max, extracted | 8.18 ns | 17.82 ns | 6.72 ns |
+
+The extracted figures are from `signoff run signoff/clockgen.toml`, which passed DRC, LVS and
+every row, and the schematic ones from `signoff sim ... --schematic -j 1`, both at 72d9344 on
+this machine. td now spreads 1.71 to 1 and sits 25% above the window's floor at ff_hot and 20%
+below its ceiling at ss_cold. The gaps did not move. The core's own row at the same commit
+(`signoff run signoff/core.toml`) passed DRC and LVS and read the extracted trip minus the
+schematic's as -0.25, -0.25 and -0.13 mV.
 
 ## Gaps (met)
 

@@ -27,14 +27,17 @@ two Metal5 lines in the channel.
 
 core.toml runs the bisection of bench/trip_body.inc, nine decisions to a 0.125 mV bracket, on
 the extracted core and on its schematic without mismatch, each from a power-up operating point
-(core operating-point note). Figures from `signoff run signoff/core.toml` in `make signoff` at
-14dc40a, which the run at d7c9cbb repeated to the last digit:
+(core operating-point note). Figures from `signoff run signoff/core.toml` in the CI run of
+72d9344, with the clock generator's td from rppd:
 
 | Corner | Extracted (V) | Schematic (V) | Shift (mV) |
 | --- | --- | --- | --- |
-| tt | 1.079803 | 1.080055 | -0.25 |
-| ss_cold | 1.079680 | 1.080057 | -0.38 |
-| ff_hot | 1.078923 | 1.079051 | -0.13 |
+| tt | 1.079802 | 1.080054 | -0.25 |
+| ss_cold | 1.079804 | 1.080057 | -0.25 |
+| ff_hot | 1.078922 | 1.079050 | -0.13 |
+
+In the make signoff runs of 14dc40a and d7c9cbb, with td from rhigh (184 ns at ss_cold), ss_cold
+read 1.079680 against 1.080057 V, -0.38 mV; tt and ff_hot read as above within 0.002 mV.
 
 The shift is a whole number of bracket widths, so each figure holds to about 0.13 mV.
 

@@ -235,7 +235,8 @@ the same as in the run of 14dc40a, about 170 CPU minutes at a reference of 26.4 
 
 ## State
 
-The budget of 150 CPU minutes is missed by about 15% on this machine, and by more on a slower
+The budget of 150 CPU minutes is missed by 5 to 25% on this machine (CI run of 72d9344 and the
+make signoff runs before it), and by more on a slower
 one. Four attempts are recorded above (a charge tolerance of 1e-15 C, a truncation factor of
 20 with it, a 5 ns step in every bench, and a truncation factor of 20 alone), and each either
 stalled runs or moved trip points. The best figure that signed off is the 173.6 CPU minutes of
@@ -250,3 +251,11 @@ row 16 of the design review. Levers not tried:
 - The 100 us ramps are the largest single cost after the trip row (three runs of 13 to 15
   minutes), because the specification words the ramp row on transistors and the kit-cell
   counter doubles the cost of each clock.
+
+## The CI run of 72d9344
+
+With the clock generator's td from rppd, the CI run of 72d9344 in a fresh clone on this machine
+took 9,403 s user and 65 s system, **157.8 CPU minutes**, in 23.1 minutes of wall time for
+`signoff run signoff/baftrip.toml`, beside a reference trip run of 26.1 CPU s, and ended
+SIGNOFF PASS in every configuration. Its split by bench was not summed. The budget stays missed
+by about 5% on this machine and stays open as above.
