@@ -55,6 +55,11 @@ below its ceiling at ss_cold. The gaps did not move. The core's own row at the s
 (`signoff run signoff/core.toml`) passed DRC and LVS and read the extracted trip minus the
 schematic's as -0.25, -0.25 and -0.13 mV.
 
+The price is supply current: XCD charges to the rail and is cleared every clock, and at 2.5
+times its old area it lifted `supply_current` at tt from 9.12 uA (make signoff run of d7c9cbb)
+to 9.64 uA (CI run of 72d9344), against the limit of 10 uA. A smaller XCD with a longer
+resistor would give some of that back; it was not tried.
+
 ## Gaps (met)
 
 Each gap runs from the fall of one phase to the rise of the other, through the NOR, the delay
