@@ -302,10 +302,12 @@ def corner_parameters(folder, header, netlist, vref, temperature):
 def core_probe(folder, netlist_text):
     """The core as bor_core_probe, with the top plates and the preamplifier outputs as ports."""
     # core_probe reads this module's deck helpers, so it is imported here and not at the top.
-    from baftrip.core_probe import ProbeError, probe_netlist
+    # The noise deck reaches the same nets as the noise row's, so it takes that bench's ports.
+    from baftrip.core_probe import BENCHES, ProbeError, probe_netlist
+    _, exposed, splits, _ = BENCHES["noise"]
     path = folder / "bor_core_probe.spice"
     try:
-        path.write_text(probe_netlist(netlist_text, ["xp", "xn", "outp", "outn"], []))
+        path.write_text(probe_netlist(netlist_text, exposed, splits))
     except ProbeError as error:
         raise BenchError(f"noise: {error}") from None
     return path
