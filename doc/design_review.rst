@@ -365,3 +365,9 @@ and 35 come from the first full sign-offs on the core extracted as one cell.
        alone as schematics (model note).
      - ``noise`` and the model's noise terms, which now agree within 0.002 mV, and the faults
        check of ``signoff/baftrip.toml`` (the 27-unit fault runs the model bench).
+   * - 36
+     - A capacitor behind VREF's source resistance averages the Cb banks' charge, lowering the
+       trip below 1.060 V. The fall delay held for one phase only.
+     - high
+     - The datasheet and README forbid that capacitor and name the phase.
+     - No row.

@@ -36,8 +36,12 @@ extracted core).
 ## Using the monitor
 
 CLK must run at 1 MHz whenever the rail is above 0.90 V. CLK and RST_N swing between VSS and the
-monitored rail. VREF is 0.500 V through a source impedance of up to 10 kohm. RST_N low asserts
-BOR and clears the count, and the first release follows eight high decisions after it.
+monitored rail. VREF is 0.500 V from a resistance of up to 10 kohm with no capacitor on the
+pin, or from a buffer that settles within each phase. The Cb banks take a charge from VREF
+every clock, and a capacitor behind the source resistance averages that charge and holds VREF
+low by the resistance times the mean current, which moves the trip point below its window.
+RST_N low asserts BOR and clears the count, and the first release follows eight high decisions
+after it.
 
 The chip's clock source sits on the same rail, so the clock may stop in the very brown-out the
 monitor must catch. The counter only moves on PH1 edges, so a clock watchdog (bor_clockwatch)
@@ -74,7 +78,7 @@ it is extracted; the core in those rows is its extraction.
 | ramp_release, 100 us ramps | at least 1.05 V | 1.1027 V | ff_hot | extracted core, counter as cells |
 | ramp_release, 10 us ramps | at least 1.05 V | 1.1999 V | ff_hot | extracted core, counter as cells |
 | model_ramp_release, 1 ms ramps | at least 1.05 V | 1.0722 V | ff_hot | model |
-| fall_delay at 15 mV/us, from the run's own static trip | at most 4 us | 1.604 us | ss_cold | extracted core, counter as RTL |
+| fall_delay at 15 mV/us, from the run's own static trip, fall starting half a clock after a CLK rise | at most 4 us | 1.604 us | ss_cold | extracted core, counter as RTL |
 | supply_current | at most 10 uA | 9.64 uA | tt | extracted core, counter as cells |
 | model_agreement, model minus transistors | within 3 mV | +0.40 mV | tt | model against extracted core |
 | function_tt, function | 0 wrong states | 0 | every corner | extracted core, counter as cells |
@@ -100,10 +104,12 @@ the same figure within 0.0006 clocks on the first four samples in an earlier run
 (`make step-compare`, recorded in the event-driven counter note; not rerun on the extracted
 core). The 100 us ramps release while the rail is still rising, so they show the kit-cell
 counter leaving reset and releasing on a ramp at every corner. The 10 us ramps release after
-the ramp has reached 1.20 V. The fall bench times its delay from the static trip point that the
-same run finds first. The supply current rose from 8.50 uA on the blocks extracted one by one to
-9.12 uA on the extracted core (make signoff run of d7c9cbb), and to 9.64 uA once the clock
-generator's td capacitor grew from 14 by 14 to 14 by 35 um, which it charges every clock.
+the ramp has reached 1.20 V. The fall bench starts the fall half a clock after a CLK rise and
+times its delay from the static trip point that the same run finds first. At other phases of
+the fall against the clock the delay is up to one clock longer. The supply current rose from
+8.50 uA on the blocks extracted one by one to 9.12 uA on the extracted core (make signoff run
+of d7c9cbb), and to 9.64 uA once the clock generator's td capacitor grew from 14 by 14 to 14 by
+35 um, which it charges every clock.
 
 With CLK stopped low and then high while the rail falls to 0.90 V, BOR asserts 2.66, 4.83 and
 8.54 us after the last edge at ff_hot, tt and ss_cold, and after each restart it is released on

@@ -51,7 +51,7 @@ the latch offset divided by A and G.
 | --- | --- | --- |
 | VDD | supply | The monitored core rail, which is also the monitor's supply, 0.90 to 1.32 V |
 | VSS | supply | Ground |
-| VREF | input | 0.500 V reference, source impedance up to 10 kohm |
+| VREF | input | 0.500 V reference, from a resistance of up to 10 kohm with no capacitor on the pin, or from a buffer that settles within each phase |
 | CLK | input | 1 MHz clock, 50% duty cycle, swinging between VSS and VDD |
 | RST_N | input | Power-on reset, active low, swinging between VSS and VDD. Low asserts BOR and clears the count |
 | BOR | output | Brown-out reset, active high, swinging between VSS and VDD |
@@ -64,15 +64,17 @@ the latch offset divided by A and G.
 | Rail (VDD) | 0.90 | 1.20 | 1.32 | V |
 | Junction temperature | -40 | 27 | 85 | C |
 | VREF | | 0.500 | | V |
-| VREF source impedance | | | 10 | kohm |
+| VREF source resistance, no capacitor on the pin | | | 10 | kohm |
 | CLK frequency | | 1 | | MHz |
 | CLK duty cycle | | 50 | | % |
 | CLK and RST_N edges (10% to 90%) | | 1 | | ns |
 | CLK and RST_N source impedance | | | 1 | kohm |
 | Load on BOR and on DEC | | | 50 | fF |
 
-The benches drive CLK and RST_N through 1 kohm with 1 ns edges, VREF through 10 kohm and the
-rail through 1 ohm. Larger source impedances or loads were not simulated.
+The benches drive CLK and RST_N through 1 kohm with 1 ns edges, VREF through a 10 kohm
+resistor alone and the rail through 1 ohm. Larger source impedances or loads were not
+simulated. A capacitor on the VREF pin behind its source resistance moves the trip point below
+its window (see the application note on VREF).
 
 ## Electrical characteristics
 
@@ -99,7 +101,7 @@ maximum are taken over the three corners below, typical is the tt figure.
 | Release, rising ramp 0.90 to 1.20 V in 100 us | starting in reset | 1.1027 | 1.1028 | 1.1029 | V | extracted core, cells |
 | Release, rising ramp 0.90 to 1.20 V in 10 us | starting in reset | 1.1999 | 1.1999 | 1.1999 | V | extracted core, cells |
 | Assertion after a step from 1.20 to 0.90 V | ss_cold, 40 samples, worst phase | 2.257 | | 2.264 | clocks | extracted core, RTL |
-| Assertion delay, rail falling at 15 mV/us | from the crossing of the static trip point | 1.483 | 1.573 | 1.604 | us | extracted core, RTL |
+| Assertion delay, rail falling at 15 mV/us | from the crossing of the static trip point, fall starting half a clock after a CLK rise | 1.483 | 1.573 | 1.604 | us | extracted core, RTL |
 | Assertion after CLK stops, rail falling to 0.90 V | from the last CLK edge, stopped low or high | 2.66 | 4.83 | 8.54 | us | extracted core, RTL |
 | Watchdog timeout | CLK stopped high, low or at half the rail, rail 0.90 and 1.32 V | 2.93 | | 8.76 | us | extracted watchdog |
 | Watchdog recovery | from the first CLK edge after a stop | | | 7.4 | ns | extracted watchdog |
@@ -109,6 +111,8 @@ maximum are taken over the three corners below, typical is the tt figure.
 | Preamplifier phase margin in offset storage | | 102.2 | 102.2 | 104.7 | deg | extracted core |
 | Low decisions to assert BOR | consecutive | | 2 | | | RTL and gates |
 | High decisions to release BOR | consecutive | | 8 | | | RTL and gates |
+
+At other phases of the fall against the clock the assertion delay is up to one clock longer.
 
 The model (`baftrip/model.py`) decides clock by clock with its parameters taken from block
 simulations at each corner, and runs 10,000 dies a corner through 1 ms ramps from reset with
@@ -207,12 +211,16 @@ eighth high decision after each restart. While CLK is held at half the rail the 
 stage draws about 5.9 uA, and while it is stopped high or low about 0.41 uA (tt, 1.2 V), both
 only while the clock is lost.
 
-VREF is sampled onto the Cb banks every clock and sees the same charge whatever the decision,
-so its source impedance adds no decision-dependent error. The reference must settle within PH2
-(about 450 ns) through that impedance. The benches use 10 kohm. At the fast corner and 85 C the
-off switches on VREF leak about 43 nA (the model's DC run of the extracted core), which lowers
-VREF by about 0.43 mV through 10 kohm. The trip point follows VREF times Cb/Ca, so it falls by
-about 0.9 mV, and a stiffer reference gives that margin back.
+VREF must come from a resistance of up to 10 kohm with no capacitor on the pin, or from a buffer
+that settles within each phase. The Cb banks take a charge from VREF every clock (CbN in PH1,
+CbP in PH2). A capacitor behind the source resistance averages that charge and holds VREF low by
+the resistance times the mean current, which moves the trip point below its window. Through a
+resistance alone the pin recovers within each phase, and the charge is the same whatever the
+decision, so it adds no decision-dependent error. The benches use a 10 kohm resistor. At the
+fast corner and 85 C the off switches on VREF also leak about 43 nA (the model's DC run of the
+extracted core), a DC load that is small beside the charge the Cb banks take. Through 10 kohm it
+lowers VREF by about 0.43 mV. The trip point follows VREF times Cb/Ca, so it falls by about 0.9
+mV, and a stiffer reference gives that margin back.
 
 The rail is the monitor's supply as well as its input, and the divider samples it twice per
 clock. Noise on the rail faster than the clock is not averaged. Decouple the rail at the
