@@ -37,11 +37,9 @@ extracted core).
 
 CLK must run at 1 MHz whenever the rail is above 0.90 V. CLK and RST_N swing between VSS and the
 monitored rail. VREF is 0.500 V from a resistance of up to 10 kohm with no capacitor on the
-pin, or from a buffer that settles within each phase. The Cb banks take a charge from VREF
-every clock, and a capacitor behind the source resistance averages that charge and holds VREF
-low by the resistance times the mean current, which moves the trip point below its window.
-RST_N low asserts BOR and clears the count, and the first release follows eight high decisions
-after it.
+pin, or from a buffer that settles within each phase (see the datasheet's application note on
+VREF). RST_N low asserts BOR and clears the count, and the first release follows eight high
+decisions after it.
 
 The chip's clock source sits on the same rail, so the clock may stop in the very brown-out the
 monitor must catch. The counter only moves on PH1 edges, so a clock watchdog (bor_clockwatch)

@@ -73,8 +73,7 @@ the latch offset divided by A and G.
 
 The benches drive CLK and RST_N through 1 kohm with 1 ns edges, VREF through a 10 kohm
 resistor alone and the rail through 1 ohm. Larger source impedances or loads were not
-simulated. A capacitor on the VREF pin behind its source resistance moves the trip point below
-its window (see the application note on VREF).
+simulated.
 
 ## Electrical characteristics
 
@@ -219,8 +218,8 @@ resistance alone the pin recovers within each phase, and the charge is the same 
 decision, so it adds no decision-dependent error. The benches use a 10 kohm resistor. At the
 fast corner and 85 C the off switches on VREF also leak about 43 nA (the model's DC run of the
 extracted core), a DC load that is small beside the charge the Cb banks take. Through 10 kohm it
-lowers VREF by about 0.43 mV. The trip point follows VREF times Cb/Ca, so it falls by about 0.9
-mV, and a stiffer reference gives that margin back.
+lowers VREF by about 0.43 mV. The trip point follows VREF times Cb/Ca, so it falls by about
+0.9 mV, and a stiffer reference gives that margin back.
 
 The rail is the monitor's supply as well as its input, and the divider samples it twice per
 clock. Noise on the rail faster than the clock is not averaged. Decouple the rail at the
